@@ -1,0 +1,142 @@
+GLEAN specification
+===================
+
+GLEAN cells move a logic signal between the 1.2 V core domain, VDD, and the 3.3 V domain, VDDH, of an IHP SG13G2 design. Every cell is non-inverting, so Y follows A. The isolation cell adds an enable, EN, and gives Y = A & EN. Every cell carries the VDD rail, the VSS rails and the VDDH strip of the template, whether or not it draws current from them.
+
+Supplies and corners
+--------------------
+
+The process letter selects the section of the same name, ``mos_tt`` to ``mos_fs``, in both ``cornerMOSlv.lib`` and ``cornerMOShv.lib``. Every extracted bench runs at every corner below.
+
+============ ======= ====== ====== ============ ==========================================
+Corner       Process VDD    VDDH   Temperature  Purpose
+============ ======= ====== ====== ============ ==========================================
+typ          tt      1.20 V 3.30 V 25 C         typical view
+slow         ss      1.08 V 3.00 V 125 C        slow view
+fast         ff      1.32 V 3.60 V -40 C        fast view
+fast_hot     ff      1.32 V 3.60 V 125 C        highest leakage
+ss_cold      ss      1.08 V 3.60 V -40 C        weakest charge of CTRL and weakest use of it
+sf_cold_lo   sf      1.08 V 3.60 V -40 C        supplies split apart, cross corner
+sf_cold_hi   sf      1.32 V 3.00 V -40 C        supplies split the other way
+fs_cold_lo   fs      1.08 V 3.60 V -40 C        supplies split apart, cross corner
+fs_cold_hi   fs      1.32 V 3.00 V -40 C        supplies split the other way
+sf_hot_lo    sf      1.08 V 3.60 V 125 C        supplies split apart, cross corner
+sf_hot_hi    sf      1.32 V 3.00 V 125 C        supplies split the other way
+fs_hot_lo    fs      1.08 V 3.60 V 125 C        supplies split apart, cross corner
+fs_hot_hi    fs      1.32 V 3.00 V 125 C        supplies split the other way
+============ ======= ====== ====== ============ ==========================================
+
+The Liberty views are typ, slow and fast, and a fourth cold view at the slower of ss_cold and sf_cold_lo, because the kit's own sg13g2_LevelUp is slower at sf, -40 C, 1.08 V and 3.60 V than at the slow view's condition. The Liberty views belong to the characterisation, which is not built yet.
+
+Operating point
+---------------
+
+The stated toggle rate is 200 MHz in both directions, into a load of 10 fF on Y. Swing, start-up and the mismatch yield are judged at that rate. Input edges are 0.1 ns from 20 % to 80 % unless a bench sets them.
+
+Pins
+----
+
+Each signal pin swings between VSS and the rail of its domain. An input is driven to both rails. An output is judged against its own rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Direction
+     - Rail
+     - Levels
+   * - glean_lsdn_ss_x1
+     - A
+     - input
+     - VDDH
+     - driven to VSS and VDDH
+   * - glean_lsdn_ss_x1
+     - Y
+     - output
+     - VDD
+     - VOL at most 10 % of VDD, VOH at least 90 % of VDD
+   * - glean_lsup_ss_x1
+     - A
+     - input
+     - VDD
+     - driven to VSS and VDD
+   * - glean_lsup_ss_x1
+     - Y
+     - output
+     - VDDH
+     - VOL at most 10 % of VDDH, VOH at least 90 % of VDDH
+   * - every cell
+     - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - Metal1 rail on y = 3.78 um
+   * - every cell
+     - VDDH
+     - supply
+     - 3.00 to 3.60 V
+     - Metal2 strip on x = 0.48 um
+   * - every cell
+     - VSS
+     - ground
+     - 0 V
+     - Metal1 rails on y = 0 and y = 7.56 um
+
+The other cells follow the same rule. A down-shifter takes A from VDDH and drives Y on VDD. An up-shifter takes A from VDD and drives Y on VDDH. EN of the isolation cell comes from the VDD domain.
+
+Limits
+------
+
+Every limit below holds at every corner on the extracted netlist. The rows of ``signoff/glean.limits.toml`` carry the same numbers, and ``signoff`` judges them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+   * - swing
+     - VOL of Y at the stated rate and load
+     - at most 10 % of the output rail
+   * - swing
+     - output rail less VOH of Y
+     - at most 10 % of the output rail
+   * - leakage
+     - static current from VDD, from VDDH and from A, in each input state
+     - at most 100 nA from each source
+   * - leakage
+     - Y after 500 ns with A held, from the wrong latch state and CTRL at 0 V
+     - within 10 % of its rail
+   * - startup
+     - time for Y to become valid after the second supply is up
+     - at most 10 ns, two input periods
+   * - input_limits
+     - a high pulse at min_pulse_width with both edges at max_transition, CTRL from 0 V
+     - switches
+   * - gate_stress
+     - highest voltage across any thin-oxide gate, drain or source
+     - at most the corner's VDD
+   * - gate_stress
+     - highest forward bias of any junction
+     - at most 0.3 V
+   * - mismatch
+     - share of 500 samples that pass
+     - at least 99 %
+
+A static current is the magnitude of the current that a source delivers, averaged over the last 100 ns of a 500 ns hold, because a current either way across a junction is leakage. The leakage bench starts each cell in the wrong latch state with CTRL at 0 V, so a cell that cannot leave that state shows it either in Y or in its current.
+
+gate_stress is measured over full input cycles at the stated rate and with A held at its highest level, so both edges of A and both states of the latch are seen.
+
+A mismatch sample passes when it switches with full swing within two input periods and its static current stays within the leakage limit. Switching alone gives a second yield, which is reported beside it.
+
+Reported figures
+----------------
+
+The toggle bench reports, for each cell and its comparison cell, the delay of both edges of Y and the switching energy per cycle. Delay runs between the 50 % points of each pin's own rail, and slew between its 20 % and 80 % points. The switching energy of one full cycle counts the energy from VDD and VDDH and the charge drawn from the driver of A times the rail of A. The part from A is also given alone, because a single-supply cell charges its hold capacitor from A, and an energy from the supplies alone would leave most of it out.
+
+The noise-margin bench reports NMH and NML from DC sweeps with and without the shifter in the path.
+
+Input limits
+------------
+
+A single-supply cell keeps its state as charge on CTRL, so a slow falling edge or a short high pulse on A can leave it in the wrong state. The limits are found together, with both edges of the pulse at max_transition and CTRL starting at 0 V, and written into Liberty as max_transition and min_pulse_width on A. The characterisation grid stops below max_transition.

@@ -1,0 +1,109 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. sizing runner.tcl]
+set cases [file join $here cases]
+
+test corners-1 {the specification's corners are read whole} -body {
+    set corners [glean::sizing::read_corners [file join $here .. signoff glean.limits.toml]]
+    set typ [lindex $corners 0]
+    list [llength $corners] [dict get $typ name] [dict get $typ process] [dict get $typ vdd] [dict get $typ vddh] [dict get $typ temp]
+} -result {13 typ tt 1.20 3.30 25}
+
+test corners-2 {a negative temperature is kept} -body {
+    set corners [glean::sizing::read_corners [file join $here .. signoff glean.limits.toml]]
+    dict get [lindex $corners 2] temp
+} -result -40
+
+test corners-3 {an unread corner line fails} -body {
+    glean::sizing::read_corners [file join $cases corners garbled.toml]
+} -returnCodes error -match glob -result {*unread corner line*}
+
+test corners-4 {a corner without vddh fails} -body {
+    glean::sizing::read_corners [file join $cases corners no_vddh.toml]
+} -returnCodes error -match glob -result {*corner without vddh*}
+
+test corners-5 {an unknown process fails} -body {
+    glean::sizing::read_corners [file join $cases corners nokit_process.toml]
+} -returnCodes error -match glob -result {*unknown process*}
+
+test corners-6 {a missing file fails} -body {
+    glean::sizing::read_corners [file join $cases corners absent.toml]
+} -returnCodes error -match glob -result {*no such file*}
+
+test netlist-1 {M lines become subcircuit calls and PININFO goes} -body {
+    glean::sizing::cdl_to_spice ".SUBCKT c A Y VDD VDDH VSS\n*.PININFO A:I Y:O\nMN2 OUTB A VSS VSS sg13_hv_nmos w=1u l=450n\n.ENDS"
+} -result ".SUBCKT c A Y VDD VDDH VSS\nXMN2 OUTB A VSS VSS sg13_hv_nmos w=1u l=450n\n.ENDS"
+
+test netlist-2 {a dropped device is left out} -body {
+    glean::sizing::cdl_to_spice "MN2 OUTB A VSS VSS sg13_hv_nmos w=1u l=450n\nMP6 OUTB A VDD VDD sg13_hv_pmos w=1u l=400n" MP6
+} -result "XMN2 OUTB A VSS VSS sg13_hv_nmos w=1u l=450n"
+
+test netlist-3 {a form whose ports differ fails} -setup {
+    set path [makeFile ".SUBCKT c Y A VDD VSS\nMN2 Y A VSS VSS sg13_lv_nmos w=1u l=130n\n.ENDS" ports.cdl]
+} -body {
+    glean::sizing::form_netlist $path {}
+} -cleanup {
+    removeFile ports.cdl
+} -returnCodes error -match glob -result {*not 'A Y VDD VDDH VSS'*}
+
+test netlist-4 {dropping a device that is not there fails} -setup {
+    set path [makeFile ".SUBCKT c A Y VDD VDDH VSS\nMN2 Y A VSS VSS sg13_lv_nmos w=1u l=130n\n.ENDS" drop.cdl]
+} -body {
+    glean::sizing::form_netlist $path MP6
+} -cleanup {
+    removeFile drop.cdl
+} -returnCodes error -match glob -result {*no device MP6*}
+
+test figures-1 {figures are read and ngspice chatter is passed over} -body {
+    glean::sizing::parse_figures "Circuit: x\nctrl_80_ns = 1.25\nNo. of Data Rows : 12\nx_end_v = 4.2e-3"
+} -result {ctrl_80_ns 1.25 x_end_v 4.2e-3}
+
+test figures-2 {a figure that is not a number fails} -body {
+    glean::sizing::parse_figures "ctrl_80_ns = failed"
+} -returnCodes error -match glob -result {*not a number*}
+
+set corner {name typ process tt vdd 1.20 vddh 3.30 temp 25}
+
+test judge-1 {a figure at its limit passes} -body {
+    glean::sizing::judge {x_end_v 0.12} {{x_end_v max 0.1*vdd}} $corner
+} -result {}
+
+test judge-2 {a figure just past a max fails} -body {
+    glean::sizing::judge {x_end_v 0.1201} {{x_end_v max 0.1*vdd}} $corner
+} -result {{x_end_v = 0.1201 above 0.12}}
+
+test judge-3 {a figure just past a min fails} -body {
+    glean::sizing::judge {ctrl_v 2.6399} {{ctrl_v min 0.8*vddh}} $corner
+} -result {{ctrl_v = 2.6399 below 2.64}}
+
+test judge-4 {a missing figure fails} -body {
+    glean::sizing::judge {} {{x_end_v max 0.1}} $corner
+} -result {{x_end_v missing}}
+
+test judge-5 {every value printed under a name is judged} -body {
+    glean::sizing::judge {x_end_v {0.01 0.5}} {{x_end_v max 0.1}} $corner
+} -result {{x_end_v = 0.5 above 0.1}}
+
+test judge-6 {a limit that is no formula of the rails fails} -body {
+    glean::sizing::judge {x_end_v 0.01} {{x_end_v max {[exit 1]}}} $corner
+} -returnCodes error -match glob -result {*not a number or a formula*}
+
+test worst-1 {the greatest is picked in either order} -body {
+    list [glean::sizing::worst {1.5 2.5} max] [glean::sizing::worst {2.5 1.5} max]
+} -result {2.5 2.5}
+
+test worst-2 {the least is picked in either order} -body {
+    list [glean::sizing::worst {1.5 2.5} min] [glean::sizing::worst {2.5 1.5} min]
+} -result {1.5 1.5}
+
+test worst-3 {no values fails} -body {
+    glean::sizing::worst {} max
+} -returnCodes error -result {no value to pick the worst of}
+
+test worst-4 {a value that is not a number fails} -body {
+    glean::sizing::worst {1.5 nan?} max
+} -returnCodes error -match glob -result {not a number*}
+
+cleanupTests

@@ -1,0 +1,40 @@
+# GLEAN
+
+GLEAN is a library of level-shifter cells for the IHP SG13G2 process, moving logic signals between the 1.2 V core domain (VDD) and the 3.3 V domain (VDDH). Every cell is a double-height cell on the GleanSite site that drops into an even pair of sg13g2_stdcell rows, with its VDD rail on the shared rail of the pair. The library also carries a study that reproduces the single-supply level-up/down shifter of "Low-power single-supply level-up/down shifter for multi-supply SoCs" and sets it against the circuits that paper compares it with, on figures measured after extraction.
+
+## Cells
+
+| cell | direction | topology | state |
+|---|---|---|---|
+| glean_lsdn_ss_x1 | 3.3 V to 1.2 V | reproduced single-supply shifter, supplied from VDD | drawn, signed off in CI |
+| glean_lsup_ss_x1 | 1.2 V to 3.3 V | reproduced single-supply shifter, supplied from VDDH | drawn, signed off in CI |
+| glean_lsup_cc_x1, glean_lsdn_hvinv_x1, glean_lsdn_ss_iso_x1, glean_lsup_mc_x1, glean_lsup_hsls_x1, glean_lsdn_hsls_x1, glean_lsup_ss_x2, glean_lsdn_ss_x2 | | | not built yet, listed in signoff/pending |
+
+Every cell is non-inverting (Y = A). Ports, levels and limits are in doc/spec.rst, the layout template in doc/template.rst, the schematic study in doc/study.rst and the review findings in doc/design_review.rst.
+
+## Tools
+
+The build needs the tools of an IHP SG13G2 analog flow on PATH: Magic 8.3, ngspice 45, KLayout, Netgen, tclsh 8.6 with tcllib, GNU make and patch, and the process kit under `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this machine, which judges what the build made. The last line of a `signoff run` is its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+## Use
+
+On a fresh machine, two commands are needed.
+
+| command | what it does |
+|---|---|
+| `make` | draws every cell with Magic, writes GDS and LEF, and extracts the netlists that the benches simulate |
+| `make test` | runs the project's own tests, then `signoff run signoff/glean.toml` |
+
+`make test` fails when either part fails. `.ci/run` installs the system packages, calls `make test` and prints signoff/pending.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one folder for each cell with its hand-written CDL and its Magic layout script, and the shared template procedures |
+| lef/ | the site and one LEF for each cell, written by Magic from the layout |
+| benches/ | ngspice benches that `signoff` runs on the extracted netlists |
+| sizing/ | schematic gate benches and the runner that made the tables of doc/study.rst |
+| signoff/ | the specification's limits, the library configuration and the pending list |
+| tests/ | tcltest files, own cases, fixtures and the planted faults |
+| doc/ | specification, template, study, review and CI budget |
