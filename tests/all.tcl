@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set summary [file join [pwd] build tests summary.txt]
 file mkdir [file dirname $summary]
+file delete $summary
 configure -testdir $here -outfile $summary {*}$argv
 runAllTests
 
@@ -12,7 +13,7 @@ set text [read $handle]
 close $handle
 puts -nonewline $text
 
-if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> total passed skipped failed]} {
+if {![regexp {all\.tcl:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> total passed skipped failed]} {
     puts "no test summary"
     exit 1
 }

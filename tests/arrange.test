@@ -1,0 +1,40 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+
+proc arrange {name args} {
+    global root python
+    set folder [file join $root build tests arrange $name]
+    file delete -force $folder
+    set status [catch {exec $python [file join $root tests arrange_drc.py] --run-dir $folder {*}$args 2>@1} output]
+    return [list $status [lsearch -inline -regexp [split $output \n] {^\d+ passed, \d+ failed$}]]
+}
+
+exec magic -dnull -noconsole -rcfile $magicrc [file join $root tests cases glean_template_demo glean_template_demo.tcl]
+exec magic -dnull -noconsole -rcfile $magicrc [file join $root tests cases template oxide_near_top.tcl]
+
+test arrange-1 {the demo cell is clean in every arrangement} -body {
+    arrange demo [file join $root build gds glean_template_demo.gds]
+} -result {0 {25 passed, 0 failed}}
+
+test arrange-2 {oxide 0.39 um below the top edge fails when stacked} -body {
+    lassign [arrange near_top [file join $root build gds glean_case_oxide_near_top.gds]] status last
+    list $status [regexp {passed, [1-9][0-9]* failed} $last]
+} -result {1 1}
+
+test arrange-3 {a missing GDS fails} -body {
+    lindex [arrange missing [file join $root build gds glean_absent.gds]] 0
+} -result 1
+
+test arrange-4 {a file that is no GDS fails} -setup {
+    set path [makeFile "not a layout" garbled.gds]
+} -body {
+    lindex [arrange garbled $path] 0
+} -cleanup {
+    removeFile garbled.gds
+} -result 1
+
+cleanupTests
