@@ -1,13 +1,14 @@
 DRAWN := glean_lsdn_ss_x1 glean_lsup_ss_x1
 CONFIG := signoff/glean.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 GDS := $(DRAWN:%=build/gds/%.gds)
 BUILT_LEF := $(DRAWN:%=build/lef/%.lef)
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 
-.PHONY: all layout extract lef-update study test unit signoff clean
+.PHONY: all layout extract lef-update study test unit arrange signoff clean
 .DELETE_ON_ERROR:
 
 all: layout extract
@@ -33,10 +34,13 @@ study:
 unit:
 	tclsh tests/all.tcl
 
+arrange: layout
+	$(PYTHON_EXE) tests/arrange_drc.py --run-dir build/arrange $(GDS)
+
 signoff: layout
 	signoff run $(CONFIG)
 
-test: unit signoff
+test: unit arrange signoff
 
 clean:
 	rm -rf build

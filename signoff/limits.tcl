@@ -16,22 +16,19 @@ set corners {
     {fs_hot_hi  fs 1.32 3.00 125}
 }
 
-# cell, store of state on a capacitor, topology of the mismatch study
+# cell, store of state on a capacitor, topology of the mismatch study, leakage limits in pA from VDD, VDDH and A
 set cells {
-    {glean_lsup_ss_x1     1 lsup_ss}
-    {glean_lsdn_ss_x1     1 lsdn_ss}
-    {glean_lsup_cc_x1     0 lsup_cc}
-    {glean_lsdn_hvinv_x1  0 lsdn_hvinv}
-    {glean_lsdn_ss_iso_x1 1 {}}
-    {glean_lsup_mc_x1     1 lsup_mc}
-    {glean_lsup_hsls_x1   0 lsup_hsls}
-    {glean_lsdn_hsls_x1   0 lsdn_hsls}
-    {glean_lsup_ss_x2     1 {}}
-    {glean_lsdn_ss_x2     1 {}}
+    {glean_lsup_ss_x1     1 lsup_ss    {100000 100000 100000}}
+    {glean_lsdn_ss_x1     1 lsdn_ss    {100000 1000 1000}}
+    {glean_lsup_cc_x1     0 lsup_cc    {100000 100000 100000}}
+    {glean_lsdn_hvinv_x1  0 lsdn_hvinv {100000 100000 100000}}
+    {glean_lsdn_ss_iso_x1 1 {}         {100000 1000 1000}}
+    {glean_lsup_mc_x1     1 lsup_mc    {100000 100000 100000}}
+    {glean_lsup_hsls_x1   0 lsup_hsls  {100000 100000 100000}}
+    {glean_lsdn_hsls_x1   0 lsdn_hsls  {100000 100000 100000}}
+    {glean_lsup_ss_x2     1 {}         {100000 100000 100000}}
+    {glean_lsdn_ss_x2     1 {}         {100000 1000 1000}}
 }
-
-# static current from any one source in either input state, at every corner
-set leakage_pa 100000
 
 # bench, figure, bound, value, unit, about
 set rows {
@@ -41,12 +38,12 @@ set rows {
     {toggle delay_fall_ns stretch {} ns {delay A to Y, Y falling, 200 MHz into 10 fF}}
     {toggle energy_fj stretch {} fJ {energy per cycle from VDD, VDDH and the driver of A}}
     {toggle energy_from_a_fj stretch {} fJ {energy per cycle drawn from the driver of A}}
-    {leakage a_low_vdd_pa max $leakage_pa pA {static current from VDD, A low}}
-    {leakage a_low_vddh_pa max $leakage_pa pA {static current from VDDH, A low}}
-    {leakage a_low_a_pa max $leakage_pa pA {static current from A, A low}}
-    {leakage a_high_vdd_pa max $leakage_pa pA {static current from VDD, A high}}
-    {leakage a_high_vddh_pa max $leakage_pa pA {static current from VDDH, A high}}
-    {leakage a_high_a_pa max $leakage_pa pA {static current from A, A high}}
+    {leakage a_low_vdd_pa max $from_vdd pA {static current from VDD, A low}}
+    {leakage a_low_vddh_pa max $from_vddh pA {static current from VDDH, A low}}
+    {leakage a_low_a_pa max $from_a pA {static current from A, A low}}
+    {leakage a_high_vdd_pa max $from_vdd pA {static current from VDD, A high}}
+    {leakage a_high_vddh_pa max $from_vddh pA {static current from VDDH, A high}}
+    {leakage a_high_a_pa max $from_a pA {static current from A, A high}}
     {leakage a_low_y_error max 0.1 {} {Y off its rail after 500 ns with A low, from the wrong latch state}}
     {leakage a_high_y_error max 0.1 {} {Y off its rail after 500 ns with A high, from the wrong latch state}}
     {startup y_valid_ns max 10 ns {Y valid after both supplies are up, from either order and state}}
@@ -76,7 +73,8 @@ foreach corner $corners {
 }
 
 foreach cell $cells {
-    lassign $cell name stored topology
+    lassign $cell name stored topology leakage
+    lassign $leakage from_vdd from_vddh from_a
     set short [string range $name 6 end]
     foreach row $rows {
         lassign $row bench figure bound value unit about

@@ -33,7 +33,7 @@ proc glean::sizing::plan {selection} {
             if {$selection ne "" && "$dir/$gate" ni $selection && $dir ni $selection} continue
             set deck [file join $root sizing $dir $gate.sp]
             if {![file exists $deck]} { error "missing deck $deck" }
-            foreach form [dict get $gates $gate forms] {
+            foreach form [dict keys [dict get $gates $gate forms]] {
                 set drop {}
                 if {$form eq "no_keeper"} { set drop [dict get $designs $dir keeper] }
                 set netlist [form_netlist [netlist_path $dir $form] $drop]
@@ -55,23 +55,25 @@ proc glean::sizing::verdicts {runs outcome} {
     foreach run $runs {
         dict with run {
             set figures {}
-            set misses {}
             if {[dict get $outcome $folder] ne "ok"} {
                 set misses [list [dict get $outcome $folder]]
             } elseif {[catch {read_run $folder} figures]} {
                 set misses [list $figures]
                 set figures {}
             } else {
-                set judged [dict get $gates $gate judged]
-                set rules [dict get $gates $gate rules $dir]
-                set misses [judge $figures $rules $corner]
-                if {$form eq "published"} { set judged {} }
-                if {$judged ne "all" && [dict get $corner name] ni $judged && $misses ne ""} {
-                    set misses [list "reported only: [join $misses {; }]"]
+                set misses [judge $figures [dict get $gates $gate rules $dir] $corner]
+            }
+            set judged [dict get $gates $gate judged]
+            set status pass
+            if {$misses ne ""} {
+                set status miss
+                if {[dict get $gates $gate forms $form] eq "judged" &&
+                    ($judged eq "all" || [dict get $corner name] in $judged)} {
+                    set status fail
                 }
             }
             lappend rows [dict create dir $dir gate $gate form $form corner [dict get $corner name] \
-                figures $figures misses $misses]
+                figures $figures misses $misses status $status]
         }
     }
     return $rows
@@ -115,13 +117,11 @@ proc glean::sizing::write_tables {rows command} {
                 }
                 puts $handle "     - $text"
             }
-            set misses [dict get $row misses]
-            if {$misses eq ""} {
-                puts $handle "     - pass"
-            } elseif {[string match "reported only:*" [lindex $misses 0]]} {
-                puts $handle "     - not judged here"
-            } else {
-                puts $handle "     - fail: [join $misses {; }]"
+            set misses [join [lsort -unique [dict get $row misses]] {; }]
+            switch -- [dict get $row status] {
+                pass { puts $handle "     - pass" }
+                miss { puts $handle "     - miss, listed: $misses" }
+                fail { puts $handle "     - fail: $misses" }
             }
         }
         close $handle
@@ -138,13 +138,14 @@ proc glean::sizing::main {arguments} {
 
     set failed 0
     foreach row $rows {
-        set misses [dict get $row misses]
-        if {$misses eq "" || [string match "reported only:*" [lindex $misses 0]]} continue
-        if {[dict get $row form] eq "published"} continue
+        if {[dict get $row status] ne "fail"} continue
         incr failed
+        set misses [lsort -unique [dict get $row misses]]
         puts "miss [dict get $row dir] [dict get $row gate] [dict get $row form] [dict get $row corner]: [join $misses {; }]"
     }
-    puts "[expr {[llength $rows] - $failed}] passed, $failed failed"
+    set passed [llength [lsearch -all -index 0 [lmap row $rows {dict get $row status}] pass]]
+    puts "[expr {[llength $rows] - $passed - $failed}] listed misses of forms or corners that are not judged"
+    puts "$passed passed, $failed failed"
     return [expr {$failed > 0}]
 }
 

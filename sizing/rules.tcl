@@ -4,10 +4,10 @@ namespace eval glean::sizing {
         lsup {cell glean_lsup_ss_x1 keeper {MN6 MP7 MN7}}
     }
 
-    # forms run, corners where a miss fails the gate, rules per direction, figures shown
+    # forms with whether their misses fail, corners where a miss fails, rules, figures shown
     variable gates {
         ctrl_charge {
-            forms {library published}
+            forms {library judged published shown}
             judged {ss_cold sf_cold_lo fs_cold_lo}
             rules {
                 lsdn {{ctrl_80_ns max 2.5}}
@@ -19,7 +19,7 @@ namespace eval glean::sizing {
             }
         }
         x_floor {
-            forms {library no_keeper published}
+            forms {library judged no_keeper judged published shown}
             judged {fast ss_cold sf_cold_lo sf_cold_hi fs_cold_lo fs_cold_hi}
             rules {
                 lsdn {{x_end_v max 0.1*vdd}}
@@ -31,7 +31,7 @@ namespace eval glean::sizing {
             }
         }
         startup {
-            forms {library no_keeper published}
+            forms {library judged no_keeper shown published shown}
             judged all
             rules {
                 lsdn {{y_error_v max 0.1*vdd}}
@@ -43,7 +43,7 @@ namespace eval glean::sizing {
             }
         }
         input_limits {
-            forms {library published}
+            forms {library judged published shown}
             judged all
             rules {
                 lsdn {{y_high_v min 0.9*vdd} {y_low_v max 0.1*vdd}}
@@ -55,7 +55,7 @@ namespace eval glean::sizing {
             }
         }
         gate_stress {
-            forms {library published}
+            forms {library judged published shown}
             judged all
             rules {
                 lsdn {{thin_oxide_v max vdd} {junction_forward_v max 0.3}}
@@ -67,7 +67,7 @@ namespace eval glean::sizing {
             }
         }
         toggle {
-            forms {library published}
+            forms {library judged published shown}
             judged all
             rules {
                 lsdn {{delay_rise_ns max 2.5} {delay_fall_ns max 2.5}}

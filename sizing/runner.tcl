@@ -129,8 +129,8 @@ proc glean::sizing::judge {figures rules corner} {
         }
         foreach value [dict get $figures $name] {
             switch -- $sense {
-                max { if {!($value <= $limit)} { lappend misses "$name = $value above $limit" } }
-                min { if {!($value >= $limit)} { lappend misses "$name = $value below $limit" } }
+                max { if {!($value <= $limit)} { lappend misses "$name = $value above [format %.4g $limit]" } }
+                min { if {!($value >= $limit)} { lappend misses "$name = $value below [format %.4g $limit]" } }
                 default { error "unknown sense $sense in rule $rule" }
             }
         }

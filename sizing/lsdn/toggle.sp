@@ -3,13 +3,13 @@ glean_lsdn_ss_x1 toggle delay and energy at 200 MHz into 10 fF
 .include dut.cir
 
 .param period=5n edge={0.1n/0.6}
-.param start=2n
+.param start=2n load=10f
 
 Vvdd vdd 0 {vdd}
 Vvddh vddh 0 {vddh}
 Va a 0 pulse(0 {vddh} {start} {edge} {edge} {period/2-edge} {period})
 Xdut a y vdd vddh 0 dut
-Cload y 0 10f
+Cload y 0 {load}
 
 .ic v(xdut.x1.ctrl)=0
 

@@ -1,0 +1,95 @@
+Cell template
+=============
+
+Every GLEAN cell is a double-height cell on the site GleanSite, 0.48 um by 7.56 um, that sits on an even pair of sg13g2_stdcell rows. The bottom half is a kit row in R0 and the top half a kit row in MX, so the cell's VDD rail lies on the shared VDD rail of the pair and its VSS rails on the outer rails. ``initialize_floorplan -additional_sites GleanSite`` makes GleanSite rows only where such a pair exists, and a cell may be placed in R0 or MX because its rails are symmetric.
+
+The procedures of ``cells/template.tcl`` draw everything below, and a cell script adds only its devices, wiring and pins.
+
+Frame
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Site
+     - GleanSite, CLASS CORE, 0.48 um by 7.56 um, SYMMETRY X Y, in lef/glean_site.lef
+   * - Cell width
+     - a whole number of sites
+   * - VSS
+     - Metal1 rails 0.44 um wide, centred on y = 0 and y = 7.56 um, full width
+   * - VDD
+     - Metal1 rail 0.44 um wide, centred on y = 3.78 um, full width
+   * - VDDH
+     - one Metal2 strip 0.30 um wide, centred on x = 0.48 um, from y = 0 to y = 7.56 um, USE POWER
+   * - Substrate ties
+     - p+ Activ 0.30 um high under both VSS rails, full width, with contacts on x = 0.16 + 0.48k um, as the kit places them
+   * - Signal pins
+     - Metal1 strips 0.24 um wide centred on the 0.48 um grid, at least one site inside each side edge
+
+Wells
+-----
+
+The VDD NWell band runs from y = 1.75 um to y = 5.81 um, which is the band that two sg13g2_stdcell rows form across their shared VDD rail, and it is drawn 0.24 um past both side edges as the kit cells draw it. The band continues through both side edges and joins the bands of the neighbouring cells. The plan gave the band as 1.74 um to 5.82 um, but the kit's GDS gives 1.75 um and 5.81 um, and the template follows the kit.
+
+A cell that needs an NWell on another net cuts the band in its middle and draws an island there. Each island is tied to VDDH through a thick-oxide n+ tie at its foot and a Metal2 strap to the VDDH strip. The rules that fix the geometry are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Value
+     - Reason
+   * - Island to any VDD band piece, to a neighbour's band overhang and to another island
+     - at least 1.80 um
+     - NW.b1, wells of different nets
+   * - Island to the top and bottom cell edges
+     - at least 0.90 um
+     - two cells stacked across a shared VSS rail keep 1.80 um between their islands
+   * - ThickGateOx to all four cell edges
+     - at least 0.43 um
+     - two GLEAN cells side by side or stacked keep TGO.e (0.86 um), and a neighbour's thin Activ keeps TGO.b (0.27 um)
+   * - Band piece width
+     - at least 0.62 um of NWell
+     - NW.c1 and NW.d1 without DigiBnd, and room for a VDD tie of 0.122 um² (Act.d)
+   * - DigiBnd
+     - not drawn
+     - sg13g2_stdcell draws none, and Magic would extract the area as a separate substrate
+
+Magic grows the ThickGateOx mask 0.27 um around thick-oxide diffusion, so such diffusion stays at least 0.70 um inside every edge. The template refuses a thick-oxide device whose ThickGateOx would come within 0.43 um of an edge, an island closer than 0.90 um to the top or bottom edge, and a pin off the grid.
+
+Device placement
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Where
+     - Activ limits
+   * - thin NMOS
+     - strips between the VSS rails and the band, and columns cut in the band
+     - y from 0.40 to 1.44 um, or 6.12 to 7.16 um, and 0.27 um from any ThickGateOx
+   * - thin PMOS
+     - VDD band pieces
+     - 0.31 um inside the NWell, y from 2.06 to 3.38 um or 4.18 to 5.50 um
+   * - thick PMOS, VDD bulk
+     - VDD band pieces
+     - 0.62 um inside the NWell
+   * - thick PMOS, VDDH bulk
+     - VDDH islands
+     - 0.62 um inside the island
+   * - thick NMOS
+     - columns cut in the band
+     - 0.62 um from every NWell and 0.70 um from the cell edges
+
+Width floor
+-----------
+
+A single-finger thick-oxide PMOS with L = 0.40 um has Activ 1.08 um wide, so the narrowest island is 2.32 um. With 1.80 um to the band on either side and a band piece of 0.65 um at each edge, a cell with one island needs 7.22 um, or 16 sites. The plan's figure of 15 sites leaves the edge pieces too small for their VDD ties. A thick-oxide NMOS column needs 2.37 um of p-substrate between NWells, but beside an island it widens the 1.80 um gap by only 0.57 um.
+
+Stacking and abutment
+---------------------
+
+``tests/arrange_drc.py`` builds every arrangement that a block can make of the given cells and runs the kit's KLayout DRC once on all of them: each cell alone, beside every GLEAN cell in every flip, in kit rows between sg13g2_inv_1, sg13g2_fill_1 and sg13g2_decap_4 cells with full kit rows above and below, and stacked in a column across a shared VSS rail in R0, MX, MY and R180. ``make arrange`` runs it on the drawn cells, and ``make test`` includes that run.
