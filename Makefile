@@ -15,14 +15,15 @@ all: layout extract
 
 layout: $(GDS)
 
-build/gds/%.gds build/lef/%.lef: cells/%/%.tcl cells/template.tcl
+.SECONDEXPANSION:
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.cdl cells/template.tcl
 	@mkdir -p build/gds build/lef build/magic/$*
 	cd build/magic/$* && $(MAGIC) $(CURDIR)/cells/$*/$*.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract $(CONFIG) $*
 
 lef-update: $(BUILT_LEF)

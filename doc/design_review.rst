@@ -67,3 +67,116 @@ These findings were raised against the plan before any cell was drawn.
      - minor
      - The template states the floor of each cell.
      - The area figures of doc/template.rst, taken from the signoff report.
+
+Findings on the first two cells
+-------------------------------
+
+These findings were raised against the circuits, template and benches of glean_lsdn_ss_x1 and glean_lsup_ss_x1 before their layout was drawn, partly by reasoning and partly by short schematic runs at one corner. The last three came out of the sizing runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - The static pull-down MN6 of the up-shifter, at 0.3/1 um against MP2 at 0.5/0.4 um, leaves Y high for 20 us with A held low from the wrong latch state at sf, -40 C, 1.08 V and 3.60 V, and VDDH draws 5.37 uA.
+     - blocking
+     - MN6 is a full pull-down, sized against a long MP2 (MN6 1/0.45 um, MP2 0.3/2 um, 14.8 times MP2's W/L). It flips the wrong state within 1.3 ns at every corner. The study names the up-shifter a hybrid for this reason.
+     - The startup gate with A held low, CTRL at 0 V and the latch wrong, and the leakage bench, which starts in that state and judges Y.
+   * - R2
+     - A DC leakage bench settles in the right state even where the real cell stays wrong, so it passes a stuck cell.
+     - serious
+     - The leakage bench is a transient that starts in the wrong latch state with CTRL at 0 V, holds A for 500 ns, and judges Y before any current counts.
+     - Rows leakage_*_a_low_y_error and leakage_*_a_high_y_error.
+   * - R3
+     - With the static devices of D5, X reaches its floor even when the CTRL path is dead, so an X floor at steady state hides a broken MP1 or MN1.
+     - serious
+     - X is judged at the end of the first low phase, and the gate also runs with the D5 devices removed.
+     - The x_floor gate, forms library and no_keeper.
+   * - R4
+     - When A falls, OUTB of the down-shifter floats and is driven to about -0.6 V, which puts 1.7 V on thin gates and forward biases MN2's drain by 0.6 V.
+     - serious
+     - D6 makes MP2, MP3 and MN3 of the down-shifter thick-oxide devices, and D7 adds the MOS capacitor MCO on OUTB of both cells.
+     - The gate_stress gate over full input cycles.
+   * - R5
+     - With VDD up and VDDH ramped down, CTRL of the down-shifter sits up to 0.72 V above MP1's well, with 34 nA at the peak.
+     - minor
+     - No fix. A comes from the VDDH domain, so it falls with VDDH, and the junction only drains the charge left on CTRL into the unpowered well.
+     - The extracted startup bench, which is pending, reports the junction current during supply ramps.
+   * - R6
+     - D4 ties MP1's well to VDDH, so the down-shifter is no longer a single-supply cell in the paper's sense.
+     - serious for the study
+     - No fix. VDDH carries no DC current in the down-shifter, as VDD carries none in the up-shifter under D2, and every GLEAN cell carries both rails. The island costs the same width as the paper's BULK island. The study states it.
+     - doc/study.rst.
+   * - R7
+     - The template left DigiBnd open, copied a full-width tie under the VDD rail that would short VDDH to VDD across an island, and had no DRC of cells beside kit cells or stacked.
+     - serious
+     - No DigiBnd, as sg13g2_stdcell. The VDD tie is cut around islands. tests/arrange_drc.py runs the kit's full deck, NW.b1 included, on every arrangement.
+     - tests/arrange.test and ``make arrange``.
+   * - R8
+     - No corner had ff at 125 C, so the leakage limit had no upper corner, and the CTRL charge gate left out sf at -40 C.
+     - minor
+     - The corner fast_hot (ff, 1.32 V, 3.60 V, 125 C) is in every bench, and the CTRL charge gate runs at every corner.
+     - The corner table of doc/spec.rst.
+   * - R9
+     - Both leakage faults draw microamperes or more, so they do not show that the bench can see a small fault.
+     - minor
+     - The bench also judges Y from the wrong state, which a fault in the static devices of D5 would break. A fault entry for that belongs to a later part.
+     - Pending, under the faults of glean_lsup_ss_x1.
+   * - R10
+     - Every CMOS stage overshoots its rails through its own gate-drain capacitance, so the highest voltage across thin oxide over full cycles is 12 to 58 mV above the corner's VDD in both cells. The kit's own sg13g2_inv_1 chain overshoots by 42 to 82 mV at tt with 0.1 ns edges.
+     - open
+     - No fix in the circuit. The limit of the specification is kept as written, and the miss is listed for a decision on the specification.
+     - The gate_stress gate (doc/study.rst) and the pending rows of gate_stress.
+   * - R11
+     - In the first sizing of the up-shifter, OUTB undershot to -0.38 to -0.58 V after A fell and X and N1 dipped to -0.29 V, which put more than VDD across MN1's gate oxide.
+     - serious
+     - D7, the MOS capacitor on OUTB, as in the down-shifter, and a new sizing.
+     - The gate_stress gate.
+   * - R12
+     - In the first sizing of the up-shifter, the shortest pulse that switched with 1.0 ns edges was 3.5 ns, longer than the 2.5 ns high phase of the stated rate.
+     - serious
+     - max_transition and min_pulse_width are chosen together so that min_pulse_width fits the high phase.
+     - The input_limits gate.
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - C1
+     - After a slow power-down of the VDD domain, VDD returns with A held low while X still holds VDDH. Nothing pulls OUTB up or X down, so Y stays high until A next pulses.
+     - blocking
+     - D5 makes the latch static. The down-shifter has a weak PMOS from VDD to OUTB gated by A, and the up-shifter an NMOS on X driven by a VDD inverter of A.
+     - The startup gate with A held low, and the leakage bench from the wrong state. The no_keeper form of the startup gate shows the stuck state.
+   * - C2
+     - sg13g2_LevelUp takes 1.3 ns at the slow view's condition but 1.5 ns at sf, -40 C, 1.08 V and 3.60 V, and ss at -40 C weakens both MP1 and MN1, yet no extracted bench ran ss at -40 C.
+     - serious
+     - The corner ss_cold (ss, 1.08 V, 3.60 V, -40 C) is in every extracted bench. A fourth Liberty view at the slower of ss_cold and sf_cold_lo belongs to the characterisation.
+     - The corner table. The fourth Liberty view is pending with the characterisation.
+   * - C3
+     - MP1's junctions in the paper's BULK well are forward biased by about 0.5 V with A high and again when A falls, and gate_stress looked only at A high.
+     - serious
+     - D4 ties MP1's well to VDDH in the down-shifters and drops MN4 and MP4. gate_stress runs over full input cycles.
+     - The gate_stress gate, where the as-published form shows 0.36 to 0.70 V and the library form stays within 1 mV at MP1.
+   * - C4
+     - A pulse at min_pulse_width with its falling edge at max_transition loses the charge on CTRL, though each limit alone passes.
+     - serious
+     - The limits are found together, with both edges at max_transition and CTRL from 0 V.
+     - The input_limits gate. The extracted input_limits bench is pending.
+   * - C5
+     - The hold capacitor of a single-supply cell charges from A, so an energy from VDD and VDDH alone leaves out most of its energy.
+     - serious
+     - Switching energy counts the charge drawn from A times A's rail, and reports that part alone.
+     - The toggle gate, where A gives 84 of 127 fJ per cycle of the down-shifter at typ. The extracted toggle bench is pending.
