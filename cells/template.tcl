@@ -10,6 +10,7 @@ namespace eval glean {
     variable overhang 0.24
     variable strip_x 0.48
     variable strip_width 0.30
+    variable strip_end 0.105
     variable pin_width 0.24
 
     variable well_gap 1.80
@@ -145,11 +146,14 @@ proc glean::strip {} {
     variable height
     variable strip_x
     variable strip_width
+    variable strip_end
 
+    # the strip stops short of the top and bottom edges, because a cell stacked one site to the side
+    # would otherwise put its strip end 0.18 um from this one, under M2.b
     set x0 [expr {$strip_x - $strip_width / 2}]
     set x1 [expr {$strip_x + $strip_width / 2}]
-    rect $x0 0 $x1 $height m2
-    terminal VDDH m2 $x0 0 $x1 $height power inout
+    rect $x0 $strip_end $x1 [expr {$height - $strip_end}] m2
+    terminal VDDH m2 $x0 $strip_end $x1 [expr {$height - $strip_end}] power inout
 }
 
 proc glean::island {x0 x1 {y0 {}} {y1 {}}} {

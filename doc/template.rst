@@ -5,6 +5,8 @@ Every GLEAN cell is a double-height cell on the site GleanSite, 0.48 um by 7.56 
 
 The procedures of ``cells/template.tcl`` draw everything below, and a cell script adds only its devices, wiring and pins.
 
+The VDDH strip stops 0.105 um short of the top and bottom edges. The plan ran it from edge to edge, but two cells stacked one site apart then put the ends of their strips 0.18 um apart, against 0.21 um for M2.b, and the abutment check of ``signoff`` found it. Strips of shifters in one column are joined by the VDDH stripe of the block, not by abutment.
+
 Frame
 -----
 
@@ -22,7 +24,7 @@ Frame
    * - VDD
      - Metal1 rail 0.44 um wide, centred on y = 3.78 um, full width
    * - VDDH
-     - one Metal2 strip 0.30 um wide, centred on x = 0.48 um, from y = 0 to y = 7.56 um, USE POWER
+     - one Metal2 strip 0.30 um wide, centred on x = 0.48 um, from y = 0.105 um to y = 7.455 um, USE POWER
    * - Substrate ties
      - p+ Activ 0.30 um high under both VSS rails, full width, with contacts on x = 0.16 + 0.48k um, as the kit places them
    * - Signal pins
