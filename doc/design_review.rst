@@ -21,12 +21,12 @@ These findings were raised against the plan before any cell was drawn.
      - MP1 of the up-shifter with its well at VDDH passes 8 to 25 nA at tt and ss and about 2 pA at sf, -40 C, 1.08 V and 3.60 V, against about 25 uA needed to charge CTRL within one high phase.
      - blocking
      - D2 puts MP1's well on VDD, D1 puts MN5's gate on VDD and D3 makes MN1 and MC thin-oxide devices. The literal form stays in the study as the as-published netlist.
-     - The ctrl_charge gate from CTRL at 0 V at every corner, and the as-published form through every gate (doc/study.rst).
+     - The ctrl_charge gate from CTRL at 0 V at every corner, and the as-published form through every gate (Study of the single-supply shifter).
    * - DR2
      - The diode MN5 leaves X of the down-shifter near 0.7 V, and Y sticks at tt and at every -40 C corner at 1.08 V.
      - blocking
      - D1 puts MN5's gate on VDD, which passes a full low to X and still blocks A above VDD.
-     - The x_floor gate at 1.08 V and -40 C at every process corner, and the as-published form through every gate (doc/study.rst).
+     - The x_floor gate at 1.08 V and -40 C at every process corner, and the as-published form through every gate (Study of the single-supply shifter).
    * - DR3
      - Without MN5 the down-shifter switches faster, while the current from A rises to tens of microamperes.
      - serious
@@ -41,7 +41,7 @@ These findings were raised against the plan before any cell was drawn.
      - A 2.5 ns falling edge at sf, 125 C and 1.08 V left Y high and CTRL at 0.58 V, and a short high pulse leaves CTRL uncharged.
      - serious
      - The input limits are found by simulation, written into Liberty and kept out of the characterisation grid.
-     - The input_limits gate with both edges at max_transition (doc/study.rst). The extracted input_limits bench is pending.
+     - The input_limits gate with both edges at max_transition (Study of the single-supply shifter). The extracted input_limits bench is pending.
    * - DR6
      - With MP1 off, CTRL sits between 0.4 and 3.1 V by junction leakage, so a transient that starts from the operating point can hide a dead charge path.
      - serious
@@ -51,7 +51,7 @@ These findings were raised against the plan before any cell was drawn.
      - The CI budget of the plan added up to 73 minutes against 60.
      - serious
      - Seven topologies, mismatch in one process for each topology and corner, and each step measured on two cores.
-     - doc/budget.rst.
+     - CI budget, measured steps.
    * - DR8
      - The flow puts 1.2 V buffers on 3.3 V ports, and DRC and LVS of the routed block still pass.
      - serious
@@ -66,7 +66,7 @@ These findings were raised against the plan before any cell was drawn.
      - The width floor of the plan was too low for cells with an island.
      - minor
      - The template states the floor of each cell.
-     - The area figures of doc/template.rst, taken from the signoff report.
+     - The width floor of the cell template, and the area figures of the signoff report.
 
 Findings on the first two cells
 -------------------------------
@@ -96,7 +96,7 @@ These findings were raised against the circuits, template and benches of glean_l
      - With the static devices of D5, X reaches its floor even when the CTRL path is dead, so an X floor at steady state hides a broken MP1 or MN1.
      - serious
      - X is judged at the end of the first low phase, and the gate also runs with the D5 devices removed.
-     - The x_floor gate, forms library and no_keeper.
+     - The x_floor gate, forms library and no_keeper, in the study of the single-supply shifter.
    * - R4
      - When A falls, OUTB of the down-shifter floats and is driven to about -0.6 V, which puts 1.7 V on thin gates and forward biases MN2's drain by 0.6 V.
      - serious
@@ -111,7 +111,7 @@ These findings were raised against the circuits, template and benches of glean_l
      - D4 ties MP1's well to VDDH, so the down-shifter is no longer a single-supply cell in the paper's sense.
      - serious for the study
      - No fix. VDDH carries no DC current in the down-shifter, as VDD carries none in the up-shifter under D2, and every GLEAN cell carries both rails. The island costs the same width as the paper's BULK island. The study states it.
-     - doc/study.rst.
+     - Study of the single-supply shifter, Forms.
    * - R7
      - The template left DigiBnd open, copied a full-width tie under the VDD rail that would short VDDH to VDD across an island, and had no DRC of cells beside kit cells or stacked.
      - serious
@@ -121,17 +121,17 @@ These findings were raised against the circuits, template and benches of glean_l
      - No corner had ff at 125 C, so the leakage limit had no upper corner, and the CTRL charge gate left out sf at -40 C.
      - minor
      - The corner fast_hot (ff, 1.32 V, 3.60 V, 125 C) is in every bench, and the CTRL charge gate runs at every corner.
-     - The corner table of doc/spec.rst.
+     - The corner table of the GLEAN specification.
    * - R9
      - Both leakage faults draw microamperes or more, so they do not show that the bench can see a small fault.
      - minor
-     - The bench also judges Y from the wrong state, which a fault in the static devices of D5 would break. A fault entry for that belongs to a later part.
-     - Pending, under the faults of glean_lsup_ss_x1.
+     - The bench also judges Y from the wrong state, which a fault in the static devices of D5 would break.
+     - No fault entry for the D5 devices yet. It is named in the closing note of this part.
    * - R10
      - Every CMOS stage overshoots its rails through its own gate-drain capacitance, so the highest voltage across thin oxide over full cycles is 12 to 58 mV above the corner's VDD in both cells. The kit's own sg13g2_inv_1 chain overshoots by 42 to 82 mV at tt with 0.1 ns edges.
      - open
      - No fix in the circuit. The limit of the specification is kept as written, and the miss is listed for a decision on the specification.
-     - The gate_stress gate (doc/study.rst) and the pending rows of gate_stress.
+     - The gate_stress gate (Study of the single-supply shifter) and the pending rows of gate_stress.
    * - R11
      - In the first sizing of the up-shifter, OUTB undershot to -0.38 to -0.58 V after A fell and X and N1 dipped to -0.29 V, which put more than VDD across MN1's gate oxide.
      - serious

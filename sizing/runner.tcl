@@ -63,6 +63,27 @@ proc glean::sizing::cdl_to_spice {text {drop {}}} {
     return [join $out \n]
 }
 
+proc glean::sizing::size_um {text} {
+    if {![regexp -nocase {^([0-9]*\.?[0-9]+)(u|n)?$} $text -> value unit]} { error "size '$text' is not a length" }
+    switch -- [string tolower $unit] {
+        n { return [format %g [expr {$value / 1000.0}]] }
+        default { return [format %g $value] }
+    }
+}
+
+proc glean::sizing::devices {text} {
+    set devices {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name drain gate source bulk model rest]} continue
+        if {![regexp -nocase {\mw=(\S+)} $rest -> w] || ![regexp -nocase {\ml=(\S+)} $rest -> l]} {
+            error "device $name has no w or l"
+        }
+        lappend devices [list $name $drain $gate $source $bulk $model [size_um $w] [size_um $l]]
+    }
+    if {[llength $devices] == 0} { error "netlist has no device" }
+    return $devices
+}
+
 proc glean::sizing::subckt_name {text} {
     if {![regexp -line -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $text -> name ports]} {
         error "netlist has no .subckt line"

@@ -106,4 +106,16 @@ test worst-4 {a value that is not a number fails} -body {
     glean::sizing::worst {1.5 nan?} max
 } -returnCodes error -match glob -result {not a number*}
 
+test devices-1 {sizes are read in micrometres} -body {
+    glean::sizing::devices "MN2 OUTB A VSS VSS sg13_hv_nmos m=1 w=600n l=450n ng=1\nMC VSS CTRL VSS VSS sg13_hv_nmos m=1 w=1u l=1.5u ng=1"
+} -result {{MN2 OUTB A VSS VSS sg13_hv_nmos 0.6 0.45} {MC VSS CTRL VSS VSS sg13_hv_nmos 1 1.5}}
+
+test devices-2 {a device without a length fails} -body {
+    glean::sizing::devices "MN2 OUTB A VSS VSS sg13_hv_nmos m=1 w=600n ng=1"
+} -returnCodes error -result {device MN2 has no w or l}
+
+test devices-3 {a size in another unit fails} -body {
+    glean::sizing::devices "MN2 OUTB A VSS VSS sg13_hv_nmos m=1 w=600p l=450n ng=1"
+} -returnCodes error -result {size '600p' is not a length}
+
 cleanupTests

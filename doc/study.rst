@@ -1,0 +1,107 @@
+Study of the single-supply shifter
+==================================
+
+The study reproduces the single-supply level-up/down shifter of "Low-power single-supply level-up/down shifter for multi-supply SoCs" (sections II.2 and II.3, and the device list of Table 1) in IHP SG13G2, and sets it against the three circuits that the paper compares it with. This part of the study covers the schematic sizing of the two central cells, glean_lsdn_ss_x1 and glean_lsup_ss_x1, in their library forms, and one run of the as-published netlist of each direction at the same conditions. Figures after extraction and the comparison with the other circuits belong to later parts.
+
+Forms
+-----
+
+The as-published netlist is the paper's circuit as the plan reconstructs it. MN5 is diode-connected with its gate on X, MP1 sits in a well BULK that MN4 ties to A and MP4 ties to the supply VS, and all devices are thick-oxide. It is kept in ``sizing/published/`` for both directions and runs through every gate.
+
+The library forms carry the smallest departures that made every gate pass or that a gate forced. Each departure is listed with the failing case that forced it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 37 37
+
+   * - Departure
+     - Cells
+     - Change
+     - Failing case of the form it replaces
+   * - D1
+     - both
+     - MN5's gate goes to the VDD rail instead of X.
+     - In the down-shifter X stops one thick-oxide threshold above N1, and Y sticks (x_floor, as-published form).
+   * - D2
+     - up-shifter
+     - MP1's well is the VDD rail, and MN4 and MP4 go.
+     - MP1 with its well at VDDH passes nanoamperes, so CTRL never charges (ctrl_charge, as-published form).
+   * - D3
+     - up-shifter
+     - MN1 and MC are thin-oxide devices.
+     - A large thick-oxide MN1 couples the fall of A into CTRL and takes about 40 % of its charge.
+   * - D4
+     - down-shifter
+     - MP1's well is the VDDH strip, and MN4 and MP4 go.
+     - MN4 leaves BULK one threshold below A, so MP1's junctions are forward biased by 0.36 to 0.70 V over a cycle (gate_stress, as-published form).
+   * - D5
+     - both
+     - A static device holds the latch in the right state while A is held. The down-shifter has MP6, a weak PMOS from VDD to OUTB gated by A. The up-shifter has MN6, an NMOS on X driven by the VDD inverter MP7 and MN7 of A.
+     - After the VDD domain returns with A held low, Y stays high until A next pulses (startup, form no_keeper).
+   * - D6
+     - down-shifter
+     - MP2, MP3 and MN3 are thick-oxide devices.
+     - OUTB is driven below VSS when A falls, and a thin latch then has up to 1.78 V across its gate oxide (gate_stress).
+   * - D7
+     - both
+     - A MOS capacitor MCO holds OUTB.
+     - OUTB floats while A falls and is driven to -0.4 to -0.6 V, which forward biases MN2's drain (gate_stress).
+
+D4 and D2 make each cell draw its current from one supply while the other rail only biases a well, so neither cell is single-supply in the paper's strict sense. Every GLEAN cell carries both rails, the well draws no DC current, and the VDDH island of the down-shifter costs the same width as the paper's BULK island. With D5 the up-shifter pulls X down with an NMOS driven from the VDD domain whenever A is low, so it is a hybrid of the single-supply circuit and a differential shifter.
+
+Sizes
+-----
+
+Sizes are in um. Thick-oxide devices are sg13_hv_nmos and sg13_hv_pmos, thin-oxide devices sg13_lv_nmos and sg13_lv_pmos.
+
+.. include:: ../sizing/results/sizes.rst
+
+Gates
+-----
+
+Each gate is a deck under ``sizing/lsdn/`` or ``sizing/lsup/`` that ``tclsh sizing/gates.tcl`` runs at the thirteen corners of the specification, for each form, and judges by the rules of ``sizing/rules.tcl``. The tables below are the files that this command writes in ``sizing/results/``. A miss of the as-published form, of the no_keeper form in startup, or of a corner outside the judged set is listed and does not fail the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Case
+     - Pass
+   * - ctrl_charge
+     - CTRL from 0 V, A rises and stays high
+     - CTRL reaches 80 % of A's high level within 2.5 ns, judged at ss_cold, sf_cold_lo and fs_cold_lo and reported at every corner
+   * - x_floor
+     - CTRL charged by a full high phase, then A falls, with and without the D5 devices
+     - X below 10 % of VS at the end of the first low phase, judged at the -40 C corners
+   * - startup
+     - supplies ramp in either order, CTRL at 0 V or at VS, latch in the wrong state, A toggling, held low or held high
+     - Y within 10 % of its rail within two input periods after the second supply is up
+   * - input_limits
+     - a high pulse at min_pulse_width with both edges at max_transition and CTRL from 0 V, and cases 10 % past each
+     - Y switches fully in the limit case
+   * - gate_stress
+     - A toggling over full cycles at 200 MHz, then held at its highest level
+     - gate oxide of every thin device within the corner's VDD, and no junction forward biased by more than 0.3 V
+   * - toggle
+     - A toggling at 200 MHz into 10 fF
+     - both delays within the 2.5 ns half period, and delay and energy reported
+
+Down-shifter
+~~~~~~~~~~~~
+
+.. include:: ../sizing/results/lsdn_ctrl_charge.rst
+.. include:: ../sizing/results/lsdn_x_floor.rst
+.. include:: ../sizing/results/lsdn_startup.rst
+.. include:: ../sizing/results/lsdn_input_limits.rst
+.. include:: ../sizing/results/lsdn_gate_stress.rst
+.. include:: ../sizing/results/lsdn_toggle.rst
+
+Up-shifter
+~~~~~~~~~~
+
+.. include:: ../sizing/results/lsup_ctrl_charge.rst
+.. include:: ../sizing/results/lsup_x_floor.rst
+.. include:: ../sizing/results/lsup_startup.rst
+.. include:: ../sizing/results/lsup_input_limits.rst
+.. include:: ../sizing/results/lsup_gate_stress.rst
+.. include:: ../sizing/results/lsup_toggle.rst

@@ -10,7 +10,7 @@ GLEAN is a library of level-shifter cells for the IHP SG13G2 process, moving log
 | glean_lsup_ss_x1 | 1.2 V to 3.3 V | reproduced single-supply shifter, supplied from VDDH | drawn, signed off in CI |
 | glean_lsup_cc_x1, glean_lsdn_hvinv_x1, glean_lsdn_ss_iso_x1, glean_lsup_mc_x1, glean_lsup_hsls_x1, glean_lsdn_hsls_x1, glean_lsup_ss_x2, glean_lsdn_ss_x2 | | | not built yet, listed in signoff/pending |
 
-Every cell is non-inverting (Y = A). Ports, levels and limits are in doc/spec.rst, the layout template in doc/template.rst, the schematic study in doc/study.rst and the review findings in doc/design_review.rst.
+Every cell is non-inverting (Y = A). The folder doc/ holds the specification with its ports, levels and limits, the cell template, the schematic study, the design review and the CI budget.
 
 ## Tools
 
@@ -34,7 +34,7 @@ On a fresh machine, two commands are needed.
 | cells/ | one folder for each cell with its hand-written CDL and its Magic layout script, and the shared template procedures |
 | lef/ | the site and one LEF for each cell, written by Magic from the layout |
 | benches/ | ngspice benches that `signoff` runs on the extracted netlists |
-| sizing/ | schematic gate benches and the runner that made the tables of doc/study.rst |
+| sizing/ | schematic gate benches and the runner that writes the tables of the study |
 | signoff/ | the specification's limits, the library configuration and the pending list |
 | tests/ | tcltest files, own cases, fixtures and the planted faults |
 | doc/ | specification, template, study, review and CI budget |
