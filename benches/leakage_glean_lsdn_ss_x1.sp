@@ -41,8 +41,8 @@ echo "a_low_a_pa = $&low_a"
 echo "a_high_vdd_pa = $&high_vdd"
 echo "a_high_vddh_pa = $&high_vddh"
 echo "a_high_a_pa = $&high_a"
-let low_error = y_low_v / rail_v
-let high_error = (rail_v - y_high_v) / rail_v
+let low_error = abs(y_low_v) / rail_v
+let high_error = abs(rail_v - y_high_v) / rail_v
 echo "a_low_y_error = $&low_error"
 echo "a_high_y_error = $&high_error"
 quit

@@ -103,7 +103,7 @@ Every limit below holds at every corner on the extracted netlist. The rows of ``
      - at most 10 % of the output rail
    * - leakage
      - static current from VDD, from VDDH and from A, in each input state
-     - at most 100 nA from each source
+     - at most the cell's limit in the table below
    * - leakage
      - Y after 500 ns with A held, from the wrong latch state and CTRL at 0 V
      - within 10 % of its rail
@@ -122,6 +122,32 @@ Every limit below holds at every corner on the extracted netlist. The rows of ``
    * - mismatch
      - share of 500 samples that pass
      - at least 99 %
+
+Each cell has its own leakage limits, set from its schematic leakage at the hot corners with margin for the parasitics and for the spread between corners. A cell not yet sized carries 100 nA from each source until its sizing sets its own limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - From VDD
+     - From VDDH
+     - From A
+   * - glean_lsdn_ss_x1
+     - 100 nA
+     - 1 nA
+     - 1 nA
+   * - glean_lsup_ss_x1
+     - 100 nA
+     - 10 nA
+     - 100 nA
+   * - glean_lsdn_ss_iso_x1, glean_lsdn_ss_x2
+     - 100 nA
+     - 1 nA
+     - 1 nA
+   * - every other cell
+     - 100 nA
+     - 100 nA
+     - 100 nA
 
 A static current is the magnitude of the current that a source delivers, averaged over the last 100 ns of a 500 ns hold, because a current either way across a junction is leakage. The leakage bench starts each cell in the wrong latch state with CTRL at 0 V, so a cell that cannot leave that state shows it either in Y or in its current.
 

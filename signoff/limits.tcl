@@ -18,7 +18,7 @@ set corners {
 
 # cell, store of state on a capacitor, topology of the mismatch study, leakage limits in pA from VDD, VDDH and A
 set cells {
-    {glean_lsup_ss_x1     1 lsup_ss    {100000 100000 100000}}
+    {glean_lsup_ss_x1     1 lsup_ss    {100000 10000 100000}}
     {glean_lsdn_ss_x1     1 lsdn_ss    {100000 1000 1000}}
     {glean_lsup_cc_x1     0 lsup_cc    {100000 100000 100000}}
     {glean_lsdn_hvinv_x1  0 lsdn_hvinv {100000 100000 100000}}
