@@ -89,6 +89,45 @@ Each gate is a deck under ``sizing/lsdn/`` or ``sizing/lsup/`` that ``tclsh sizi
 Down-shifter
 ~~~~~~~~~~~~
 
+Every judged gate of glean_lsdn_ss_x1 passes at every corner except the thin-oxide half of gate_stress. The figures below are ranges over the thirteen corners of the last run of ``tclsh sizing/gates.tcl lsdn``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Library form
+     - As-published form
+   * - CTRL to 80 % of A from 0 V
+     - 0.20 to 0.40 ns
+     - 0.19 to 0.36 ns
+   * - X at the end of the first low phase
+     - below 22 uV, and below 2.7 mV without MP6
+     - 1.05 to 1.32 V, so Y never falls
+   * - Y error after start-up, worst of twelve cases
+     - below 0.2 mV, and up to VDD without MP6 with A held low
+     - up to VDD
+   * - Y with a 2.5 ns pulse and 1.2 ns edges
+     - switches fully
+     - does not switch
+   * - highest voltage across thin gate oxide
+     - 1.12 to 1.38 V, 36 to 58 mV above the corner's VDD
+     - 1.50 to 1.76 V
+   * - highest forward bias of a junction
+     - 0.21 to 0.29 V
+     - 0.41 to 0.70 V, at MP1's junctions
+   * - delay, Y rising and Y falling
+     - 0.25 to 1.01 ns and 0.19 to 0.46 ns
+     - no output edge
+   * - energy per cycle, total and from A alone
+     - 100 to 167 fJ and 65 to 110 fJ
+     - no output edge
+
+The input limits written for Liberty are max_transition 1.2 ns and min_pulse_width 2.5 ns, found together with both edges of the pulse at max_transition and CTRL from 0 V. The cases 10 % past each limit also switch at every corner, so the limits are not at the edge of failure, and the edge itself was not searched. The pulse fits the 2.5 ns high phase of the stated rate.
+
+The thin-oxide excess comes from the output inverters. X dips 35 to 58 mV below VSS when A falls, through the coupling of A's 3.3 V edge into N1 and X, and XB and Y overshoot their rails through the gate-drain capacitance of the next stage. Every CMOS stage does this, and a chain of the kit's sg13g2_inv_1 with 0.1 ns edges overshoots by 42 to 82 mV at tt. The limit is kept as written and the miss stands in signoff/pending for a decision on the specification.
+
+Most of the energy of the down-shifter is the charge that A's driver puts on CTRL and on the gates of MN2 and MP6, about 84 of 127 fJ per cycle at tt. An energy from the supplies alone would put the cell at 43 fJ.
+
 .. include:: ../sizing/results/lsdn_ctrl_charge.rst
 .. include:: ../sizing/results/lsdn_x_floor.rst
 .. include:: ../sizing/results/lsdn_startup.rst

@@ -25,7 +25,9 @@ On a fresh machine, two commands are needed.
 | `make` | draws every cell with Magic, writes GDS and LEF, and extracts the netlists that the benches simulate |
 | `make test` | runs the project's own tests, then `signoff run signoff/glean.toml` |
 
-`make test` fails when either part fails. `.ci/run` installs the system packages, calls `make test` and prints signoff/pending.
+`make test` fails when either part fails. Its own tests are the tcltest files under tests/, the kit DRC of every drawn cell beside kit cells and stacked across a shared VSS rail (`make arrange`), and then the sign-off run. `.ci/run` installs the system packages, calls `make test` and prints signoff/pending.
+
+`make study` reruns the schematic gates of the study at every corner and rewrites the tables under sizing/results/. It is not part of `make test`, because the gates are a design step and take about twenty minutes on eight cores.
 
 ## Layout of the repository
 
