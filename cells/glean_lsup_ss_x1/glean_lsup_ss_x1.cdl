@@ -1,0 +1,19 @@
+.SUBCKT glean_lsup_ss_x1 A Y VDD VDDH VSS
+*.PININFO A:I Y:O VDD:B VDDH:B VSS:B
+MN2 OUTB A VSS VSS sg13_hv_nmos m=1 w=4u l=450n ng=1
+MP3 OUTB X VDDH VDDH sg13_hv_pmos m=1 w=300n l=1u ng=1
+MP2 X OUTB VDDH VDDH sg13_hv_pmos m=1 w=300n l=1u ng=1
+MN3 X OUTB VSS VSS sg13_hv_nmos m=1 w=600n l=450n ng=1
+MP1 CTRL OUTB A VDD sg13_hv_pmos m=1 w=1.2u l=400n ng=1
+MC VSS CTRL VSS VSS sg13_lv_nmos m=1 w=600n l=600n ng=1
+MN1 N1 CTRL A VSS sg13_lv_nmos m=1 w=1.5u l=130n ng=1
+MN5 X VDD N1 VSS sg13_hv_nmos m=1 w=5u l=450n ng=1
+MCO VSS OUTB VSS VSS sg13_hv_nmos m=1 w=3u l=2u ng=1
+MN6 X AB VSS VSS sg13_hv_nmos m=1 w=1u l=450n ng=1
+MP7 AB A VDD VDD sg13_lv_pmos m=1 w=300n l=130n ng=1
+MN7 AB A VSS VSS sg13_lv_nmos m=1 w=300n l=400n ng=1
+MP8 XB X VDDH VDDH sg13_hv_pmos m=1 w=600n l=400n ng=1
+MN8 XB X VSS VSS sg13_hv_nmos m=1 w=300n l=450n ng=1
+MP9 Y XB VDDH VDDH sg13_hv_pmos m=1 w=1.5u l=400n ng=1
+MN9 Y XB VSS VSS sg13_hv_nmos m=1 w=800n l=450n ng=1
+.ENDS
