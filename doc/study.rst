@@ -138,6 +138,49 @@ Most of the energy of the down-shifter is the charge that A's driver puts on CTR
 Up-shifter
 ~~~~~~~~~~
 
+Every judged gate of glean_lsup_ss_x1 passes at every corner in its library form, with two misses that are listed. Without the D5 devices the CTRL path alone does not pull X down at ss_cold and sf_cold_lo, and CTRL rises up to 1 mV above VDD, which the thin-oxide rule counts. The figures below are ranges over the thirteen corners of the last run of ``tclsh sizing/gates.tcl lsup``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Library form
+     - As-published form
+   * - CTRL to 80 % of A from 0 V
+     - 0.53 to 1.95 ns
+     - never, CTRL ends the high phase at 0.08 to 0.56 V
+   * - X at the end of the first low phase
+     - below 18 mV, and 2.6 V and 3.3 V without the D5 devices at ss_cold and sf_cold_lo
+     - 3.0 to 3.6 V, so Y never falls
+   * - Y error after start-up, worst of twelve cases
+     - below 0.1 mV, and up to VDDH without the D5 devices with A held low
+     - up to VDDH
+   * - Y with a 2.5 ns pulse and 1.0 ns edges
+     - switches fully, lowest high level 3.02 V
+     - does not switch
+   * - highest voltage across thin gate oxide
+     - 0.6 to 1.0 mV above the corner's VDD, from CTRL
+     - not comparable, because MN1 and MC are thick-oxide devices there
+   * - highest forward bias of a junction
+     - 0.23 to 0.29 V
+     - 0.27 to 0.44 V
+   * - delay, Y rising and Y falling
+     - 0.70 to 1.37 ns and 0.28 to 0.90 ns
+     - edges at 9 of 13 corners only
+   * - energy per cycle, total and from A alone
+     - 509 to 1208 fJ and 27 to 76 fJ
+     - not comparable
+
+The input limits written for Liberty are max_transition 1.0 ns and min_pulse_width 2.5 ns. The cases 10 % past them fail to switch at slow, ss_cold and sf_hot_lo, so these limits sit close to the edge of failure at the hot and slow corners.
+
+MCO holds OUTB against the coupling of X's fall, but it also slows OUTB's fall and so the turn-on of MP1. The sizing traded MC, MCO, MN2 and MP1 against each other. A large MC left CTRL uncharged at the cold corners, and a small MCO let OUTB forward bias MN2's drain. In the final sizing, when A falls at ss_cold and sf_cold_lo without the D5 devices, OUTB dips to about -0.22 V and strengthens MP2, MP1 drains CTRL to about 0.73 V, and X stalls near 2.1 V between MP2 and the weakened pull-down through MN5 and MN1. The first sizing, with MP2 at 0.3/2 um, passed this case, but with that MP2 the second sizing missed at the slow corner with 7.2 ns, so the final sizing keeps MP2 at 0.3/1 um and lists the miss. At those two corners the cell therefore switches through MN6, which makes it a differential shifter there.
+
+CTRL rises 0.6 to 1.0 mV above A at the end of each high phase, because the rising N1 couples into it through MN1's gate. A larger MC reduces the excess but slows the charge of CTRL. The inverter MP7 and MN7 overshoots its rails by 32 to 83 mV through its own gate-drain capacitance, which the deck reports as ``ab_overshoot_v``; it does not count as gate-oxide stress, because the gate of MP7 and MN7 is A itself.
+
+Most of the energy of the up-shifter comes from VDDH, 478 to 1161 fJ per cycle. The sizing runs point to contention between MP2 and the pull-down of X, and to current through the output inverters while the slow edges of X cross the middle of the swing. The current was not split device by device. It is the largest cost of the cell and a target for the next sizing.
+
+The as-published up-shifter never charges CTRL from 0 V, yet its toggle gate, which starts from the DC operating point rather than from CTRL at 0 V, shows output edges at 9 of 13 corners. Why it switches there was not examined. A run of the same form from CTRL at 0 V, as the ctrl_charge and input_limits gates make, does not switch.
+
 .. include:: ../sizing/results/lsup_ctrl_charge.rst
 .. include:: ../sizing/results/lsup_x_floor.rst
 .. include:: ../sizing/results/lsup_startup.rst
