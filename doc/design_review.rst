@@ -3,6 +3,8 @@ Design review
 
 This table keeps every finding against the GLEAN design with the case that shows it, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test belongs to a part that is not built yet names that part, and signoff/pending holds a row for it.
 
+The figures in the failing-case column come from the short schematic runs that were made to raise each finding, at sizes of their own, and those runs are not kept. The figures of the present design are in the study and in the runs that the last column names.
+
 Findings on the library plan
 ----------------------------
 
@@ -128,10 +130,20 @@ These findings were raised against the circuits, template and benches of glean_l
      - The bench also judges Y from the wrong state, which a fault in the static devices of D5 would break.
      - No fault entry for the D5 devices yet. It is named in the closing note of this part.
    * - R10
-     - Every CMOS stage overshoots its rails through its own gate-drain capacitance, so the highest voltage across thin oxide over full cycles is 12 to 58 mV above the corner's VDD in both cells. The kit's own sg13g2_inv_1 chain overshoots by 42 to 82 mV at tt with 0.1 ns edges.
+     - Every CMOS stage overshoots its rails through its own gate-drain capacitance, and X of the down-shifter dips below VSS when A falls, so the highest voltage across the thin gate oxide of the down-shifter's output inverters over full cycles is 36 to 58 mV above the corner's VDD. A chain of the kit's own sg13g2_inv_1 with 0.1 ns edges at tt goes 42 to 82 mV above VDD and 28 to 66 mV below VSS, in a run of ngspice -b sizing/reference/kit_inverter_chain.sp with the kit's .spiceinit beside it.
      - open
      - No fix in the circuit. The limit of the specification is kept as written, and the miss is listed for a decision on the specification.
      - The gate_stress gate (Study of the single-supply shifter) and the pending rows of gate_stress.
+   * - R13
+     - CTRL of the up-shifter rises 0.6 to 1.0 mV above A at the end of each high phase, because the rising N1 couples into it through MN1's gate, and the thin-oxide rule counts it.
+     - open
+     - No fix found. A larger MC reduces the excess but leaves CTRL uncharged at the cold corners. The miss is listed.
+     - The gate_stress gate of the up-shifter, and signoff/pending.
+   * - R14
+     - Without the D5 devices, the CTRL path of the up-shifter leaves X at 2.6 V at ss_cold and 3.3 V at sf_cold_lo at the end of the low phase, because OUTB's dip strengthens MP2 while CTRL has drained to about 0.73 V.
+     - serious for the study
+     - No fix in this sizing. MP2 at 0.3/2 um passed this case but cost the slow corner. The library form switches through MN6 there, and the study says so.
+     - The x_floor gate, form no_keeper, and signoff/pending.
    * - R11
      - In the first sizing of the up-shifter, OUTB undershot to -0.38 to -0.58 V after A fell and X and N1 dipped to -0.29 V, which put more than VDD across MN1's gate oxide.
      - serious

@@ -124,7 +124,7 @@ Every judged gate of glean_lsdn_ss_x1 passes at every corner except the thin-oxi
 
 The input limits written for Liberty are max_transition 1.2 ns and min_pulse_width 2.5 ns, found together with both edges of the pulse at max_transition and CTRL from 0 V. The cases 10 % past each limit also switch at every corner, so the limits are not at the edge of failure, and the edge itself was not searched. The pulse fits the 2.5 ns high phase of the stated rate.
 
-The thin-oxide excess comes from the output inverters. X dips 35 to 58 mV below VSS when A falls, through the coupling of A's 3.3 V edge into N1 and X, and XB and Y overshoot their rails through the gate-drain capacitance of the next stage. Every CMOS stage does this, and a chain of the kit's sg13g2_inv_1 with 0.1 ns edges overshoots by 42 to 82 mV at tt. The limit is kept as written and the miss stands in signoff/pending for a decision on the specification.
+The thin-oxide excess comes from the output inverters. X dips 35 to 58 mV below VSS when A falls, through the coupling of A's 3.3 V edge into N1 and X, and XB and Y overshoot their rails through the gate-drain capacitance of the next stage. Every CMOS stage does this. A chain of the kit's sg13g2_inv_1 with 0.1 ns edges at tt goes 42 to 82 mV above VDD and 28 to 66 mV below VSS, in a run of ``ngspice -b sizing/reference/kit_inverter_chain.sp`` with the kit's .spiceinit beside it. The limit is kept as written and the miss stands in signoff/pending for a decision on the specification.
 
 Most of the energy of the down-shifter is the charge that A's driver puts on CTRL and on the gates of MN2 and MP6, about 84 of 127 fJ per cycle at tt. An energy from the supplies alone would put the cell at 43 fJ.
 

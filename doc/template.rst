@@ -91,6 +91,28 @@ Width floor
 
 A single-finger thick-oxide PMOS with L = 0.40 um has Activ 1.08 um wide, so the narrowest island is 2.32 um. With 1.80 um to the band on either side and a band piece of 0.65 um at each edge, a cell with one island needs 7.22 um, or 16 sites. The plan's figure of 15 sites leaves the edge pieces too small for their VDD ties. A thick-oxide NMOS column needs 2.37 um of p-substrate between NWells, but beside an island it widens the 1.80 um gap by only 0.57 um.
 
+The two drawn cells are wider than the floor, because their thick-oxide NMOS, capacitors and wiring need columns of their own. The areas are those of the signoff report of the last run of ``signoff run signoff/glean.toml``. The kit's sg13g2_LevelUp, an I/O sub-cell of the same topology as glean_lsup_cc_x1, is given for scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Width
+     - Area
+   * - glean_lsdn_ss_x1
+     - 24
+     - 11.52 um
+     - 87.09 um²
+   * - glean_lsup_ss_x1
+     - 41
+     - 19.68 um
+     - 148.78 um²
+   * - sg13g2_LevelUp, for scale
+     - not a row cell
+     -
+     - 95.2 um²
+
 Stacking and abutment
 ---------------------
 
