@@ -110,8 +110,8 @@ The two drawn cells are wider than the floor, because their thick-oxide NMOS, ca
      - 148.78 um²
    * - sg13g2_LevelUp, for scale
      - not a row cell
-     -
-     - 95.2 um²
+     - 4.75 um
+     - 95.2 um², the bounding box of its GDS
 
 Stacking and abutment
 ---------------------
