@@ -127,8 +127,8 @@ These findings were raised against the circuits, template and benches of glean_l
    * - R9
      - Both leakage faults draw microamperes or more, so they do not show that the bench can see a small fault.
      - minor
-     - The bench also judges Y from the wrong state, which a fault in the static devices of D5 would break.
-     - No fault entry for the D5 devices yet. It is named in the closing note of this part.
+     - The bench also judges Y from the wrong state, which a fault in the static devices of D5 breaks. The fault lsup_ss_no_keeper removes MN6 from the up-shifter's schematic and layout together.
+     - The fault lsup_ss_no_keeper on leakage_lsup_ss_x1_a_low_y_error, where Y stays on the wrong rail at every corner.
    * - R10
      - Every CMOS stage overshoots its rails through its own gate-drain capacitance, and X of the down-shifter dips below VSS when A falls, so the highest voltage across the thin gate oxide of the down-shifter's output inverters over full cycles is 36 to 58 mV above the corner's VDD. A chain of the kit's own sg13g2_inv_1 with 0.1 ns edges at tt goes 42 to 82 mV above VDD and 28 to 66 mV below VSS, in a run of ngspice -b sizing/reference/kit_inverter_chain.sp with the kit's .spiceinit beside it.
      - open
