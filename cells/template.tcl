@@ -380,6 +380,23 @@ proc glean::device {name type x y args} {
     return $name
 }
 
+# poly contact with its own pad, so gate wiring stays clear of the neighbouring strips
+proc glean::gate_contact {x y {along x}} {
+    rect [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] poly
+    if {$along eq "x"} {
+        rect [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}] m1
+    } else {
+        rect [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}] m1
+    }
+    rect [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}] pc
+}
+
+proc glean::via {x y} {
+    rect [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] m1
+    rect [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] m2
+    rect [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}] via1
+}
+
 proc glean::pin {name x y0 y1 {direction input}} {
     variable site
     variable width

@@ -1,22 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] .. template.tcl]
 
-# poly contact with its own pad, so gate wiring stays clear of the neighbouring strips
-proc gate_contact {x y {along x}} {
-    glean::rect [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] poly
-    if {$along eq "x"} {
-        glean::rect [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}] m1
-    } else {
-        glean::rect [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}] m1
-    }
-    glean::rect [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}] pc
-}
-
-proc via {x y} {
-    glean::rect [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] m1
-    glean::rect [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] m2
-    glean::rect [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}] via1
-}
-
 glean::cell glean_lsdn_ss_x1 24
 
 glean::column 0.65 2.89
@@ -68,25 +51,25 @@ glean::rect 9.865 3.78 10.125 5.02 m1
 glean::rect 10.375 3.78 10.635 5.33 m1
 glean::rect 6.47 5.33 7.15 5.78 poly
 glean::rect 6.95 3.78 7.15 5.78 poly
-gate_contact 7.05 3.78
+glean::gate_contact 7.05 3.78
 
 # OUTB: trunk under the rail, MP1's gate leg to the island, metal2 jumper to MP6
 glean::rect 2.27 1.04 2.70 2.54 poly
 glean::rect 2.40 1.04 2.70 3.17 poly
-gate_contact 2.55 3.02
+glean::gate_contact 2.55 3.02
 glean::rect 2.55 2.94 6.56 3.10 m1
 glean::rect 3.20 2.87 3.40 5.14 poly
 glean::rect 3.20 4.74 3.72 5.14 poly
-gate_contact 3.30 3.02
+glean::gate_contact 3.30 3.02
 glean::rect 6.12 1.04 6.63 1.49 poly
-gate_contact 6.48 1.265 y
+glean::gate_contact 6.48 1.265 y
 glean::rect 6.40 1.135 6.56 3.10 m1
 glean::rect 6.40 2.12 9.29 2.28 m1
 glean::rect 7.91 2.12 8.17 2.65 m1
 glean::rect 9.01 2.05 9.41 2.42 poly
-gate_contact 9.21 2.20 y
-via 7.40 2.20
-via 7.40 4.83
+glean::gate_contact 9.21 2.20 y
+glean::via 7.40 2.20
+glean::via 7.40 4.83
 glean::rect 7.25 2.05 7.55 4.98 m2
 glean::rect 7.40 4.68 7.99 4.98 m1
 
@@ -94,39 +77,39 @@ glean::rect 7.40 4.68 7.99 4.98 m1
 glean::rect 5.89 0.77 9.73 0.93 m1
 glean::rect 9.47 0.77 9.73 2.65 m1
 glean::rect 8.23 0.70 8.63 2.42 poly
-gate_contact 8.43 0.85
-via 6.85 0.85
-via 6.85 5.97
+glean::gate_contact 8.43 0.85
+glean::via 6.85 0.85
+glean::via 6.85 5.97
 glean::rect 6.70 0.70 7.00 6.12 m2
 glean::rect 6.40 5.89 9.03 6.05 m1
-gate_contact 8.95 5.97
+glean::gate_contact 8.95 5.97
 glean::rect 8.95 5.89 9.805 6.05 poly
 glean::rect 9.675 5.09 9.805 6.49 poly
 
 # A: MN2's gate leg rises to the island row
 glean::rect 4.85 2.38 5.67 2.83 poly
 glean::rect 4.85 2.38 5.05 4.46 poly
-gate_contact 4.95 4.31
+glean::gate_contact 4.95 4.31
 glean::rect 3.79 4.22 8.33 4.39 m1
 glean::rect 3.79 4.22 3.95 4.68 m1
 glean::rect 8.05 4.16 8.45 4.59 poly
-gate_contact 8.25 4.31 y
+glean::gate_contact 8.25 4.31 y
 
 # CTRL
 glean::rect 2.27 5.52 2.64 6.52 poly
-gate_contact 2.49 6.02
+glean::gate_contact 2.49 6.02
 glean::rect 2.49 5.94 3.60 6.10 m1
 glean::rect 3.44 5.25 3.60 6.10 m1
 glean::rect 3.44 5.25 5.28 5.41 m1
 glean::rect 5.10 4.65 5.47 4.95 poly
-gate_contact 5.25 4.80
+glean::gate_contact 5.25 4.80
 glean::rect 5.12 4.80 5.28 5.41 m1
 
 # XB and Y
 glean::rect 9.355 4.66 9.615 6.72 m1
 glean::rect 9.615 5.75 10.76 5.91 m1
 glean::rect 10.695 5.40 10.825 6.27 poly
-gate_contact 10.76 5.83 y
+glean::gate_contact 10.76 5.83 y
 glean::rect 11.10 4.35 11.30 6.94 m1
 
 # square off the pSD over the upper band pieces and carry it to the side edge, where it merges with the kit cells' pSD

@@ -24,23 +24,6 @@ proc cdl_sizes {path} {
 # the wiring below is drawn around the present sizes; after a W or L change in the CDL, run DRC and LVS again
 set sizes [cdl_sizes $cdl]
 
-# poly contact with its own pad, so gate wiring stays clear of the neighbouring strips
-proc gate_contact {x y {along x}} {
-    glean::rect [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] poly
-    if {$along eq "x"} {
-        glean::rect [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}] m1
-    } else {
-        glean::rect [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}] m1
-    }
-    glean::rect [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}] pc
-}
-
-proc via {x y} {
-    glean::rect [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] m1
-    glean::rect [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] m2
-    glean::rect [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}] via1
-}
-
 proc place {name x y {orientation 0}} {
     global sizes fingers
     set nf 1
@@ -105,7 +88,7 @@ glean::rect 17.83 6.58 18.43 6.84 m1
 # VDD: MP7's source, and MN5's gates through a poly bar on its left
 glean::rect 1.615 3.78 1.875 4.70 m1
 glean::rect 4.66 1.04 4.86 3.40 poly
-gate_contact 4.76 3.25 y
+glean::gate_contact 4.76 3.25 y
 glean::rect 4.68 3.12 4.84 3.78 m1
 
 # VDDH: lower sources to the island tie, upper sources over a metal2 jumper
@@ -113,8 +96,8 @@ glean::rect 12.90 1.67 13.16 2.83 m1
 glean::rect 16.24 1.67 16.50 2.83 m1
 glean::rect 13.20 4.26 15.42 4.42 m1
 glean::rect 13.20 4.26 13.46 5.13 m1
-via 15.29 1.67
-via 15.29 4.36
+glean::via 15.29 1.67
+glean::via 15.29 4.36
 glean::rect 15.14 1.67 15.44 4.36 m2
 
 # A: pin and MP1's outer sources below the rail, metal2 jumper to the gates above it
@@ -122,10 +105,10 @@ glean::rect 0.84 0.47 1.27 0.73 m1
 glean::rect 0.84 2.44 1.16 3.24 m1
 glean::rect 0.84 3.08 2.72 3.24 m1
 glean::rect 2.46 2.90 2.72 3.24 m1
-via 1.10 3.18
-via 1.10 5.60
+glean::via 1.10 3.18
+glean::via 1.10 5.60
 glean::rect 0.95 3.18 1.25 5.60 m2
-gate_contact 1.40 5.60
+glean::gate_contact 1.40 5.60
 glean::rect 0.95 5.45 1.53 5.75 m1
 glean::rect 1.25 5.45 3.82 5.75 poly
 glean::rect 1.935 4.95 2.065 6.29 poly
@@ -135,18 +118,18 @@ glean::rect 3.62 5.24 3.82 6.52 poly
 glean::rect 2.26 4.23 2.42 6.70 m1
 glean::rect 2.26 4.23 9.31 4.39 m1
 glean::rect 9.11 1.04 9.31 4.45 poly
-gate_contact 9.21 4.31
+glean::gate_contact 9.21 4.31
 
 # CTRL: MN1's gate runs on into MC's gate
 glean::rect 2.83 0.79 3.54 0.92 poly
 glean::rect 3.15 0.79 3.49 2.20 poly
-gate_contact 3.30 2.05
+glean::gate_contact 3.30 2.05
 glean::rect 1.68 1.97 3.43 2.13 m1
 glean::rect 1.68 1.97 1.94 2.44 m1
 
 # N1: metal2 under the island strap
-via 2.30 1.11
-via 4.74 1.11
+glean::via 2.30 1.11
+glean::via 4.74 1.11
 glean::rect 2.30 1.01 4.74 1.21 m2
 glean::rect 4.66 0.72 4.82 2.64 m1
 glean::rect 4.66 0.72 5.08 0.98 m1
@@ -154,48 +137,48 @@ glean::rect 4.66 2.38 5.08 2.64 m1
 
 # OUTB: metal2 bus below the rail, jumper up to MN2 and MCO
 glean::rect 1.22 3.08 3.20 3.28 poly
-gate_contact 3.05 3.20
+glean::gate_contact 3.05 3.20
 glean::rect 2.92 2.70 3.35 3.28 m1
-via 3.20 2.85
+glean::via 3.20 2.85
 glean::rect 3.05 2.60 14.56 2.90 m2
 glean::rect 3.05 2.60 3.75 3.00 m2
 glean::rect 3.45 4.90 3.75 6.84 m1
 glean::rect 3.45 4.92 4.05 5.18 m1
 glean::rect 3.45 6.58 4.05 6.84 m1
-via 3.60 5.05
+glean::via 3.60 5.05
 glean::rect 3.45 2.60 3.75 5.05 m2
 glean::rect 5.91 4.80 6.41 5.18 m1
-gate_contact 6.28 4.88
+glean::gate_contact 6.28 4.88
 glean::rect 6.13 4.85 6.95 5.04 poly
 glean::rect 6.92 4.90 11.30 5.15 poly
 glean::rect 10.35 1.04 10.55 2.55 poly
-gate_contact 10.45 2.40 y
-via 10.45 2.75
+glean::gate_contact 10.45 2.40 y
+glean::via 10.45 2.75
 glean::rect 10.30 2.27 10.60 2.90 m1
-via 14.41 2.75
+glean::via 14.41 2.75
 glean::rect 14.28 2.04 14.54 2.90 m1
 glean::rect 14.28 2.04 15.81 2.20 m1
 glean::rect 15.53 1.97 15.83 2.42 poly
-gate_contact 15.68 2.12
+glean::gate_contact 15.68 2.12
 
 # X: latch drains in one row, then a line under the rail to the island and MN8
 glean::rect 7.33 1.55 10.94 1.81 m1
 glean::rect 10.78 1.55 10.94 3.33 m1
 glean::rect 10.78 3.17 18.40 3.33 m1
 glean::rect 13.52 3.08 13.92 4.50 poly
-gate_contact 13.72 3.25
+glean::gate_contact 13.72 3.25
 glean::rect 14.86 2.67 15.12 3.33 m1
 glean::rect 18.14 1.925 18.34 3.40 poly
-gate_contact 18.24 3.25
+glean::gate_contact 18.24 3.25
 
 # XB: MP8's drain over the top to MP9's gate and MN9's gate leg, which drops to MN8
 glean::rect 13.98 4.67 14.24 6.38 m1
 glean::rect 13.98 6.22 17.60 6.38 m1
 glean::rect 15.48 6.08 15.88 6.45 poly
-gate_contact 15.68 6.30
+glean::gate_contact 15.68 6.30
 glean::rect 17.37 2.60 17.60 6.52 poly
-gate_contact 17.47 6.30
-gate_contact 17.47 2.75 y
+glean::gate_contact 17.47 6.30
+glean::gate_contact 17.47 2.75 y
 glean::rect 17.39 2.53 17.99 2.69 m1
 
 # Y
