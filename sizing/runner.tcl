@@ -2,7 +2,7 @@ namespace eval glean::sizing {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
-# corners of the specification
+# corner table
 
 proc glean::sizing::read_corners {path} {
     set handle [open $path]

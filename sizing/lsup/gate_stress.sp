@@ -48,7 +48,7 @@ foreach junction -outb -x -n1 -a -xb -y outb-vddh_rail x-vddh_rail xb-vddh_rail 
   end
 end
 
-* The published form has no AB node and puts MP1 in a BULK well fed by MN4 and MP4, so look for MP7 before
+* the published form has no AB node and puts MP1 in a BULK well fed by MN4 and MP4, so look for MP7 before
 * probing AB. Its MN1 and MC are thick-oxide, and the figure above shows what thin devices there would see.
 set library = `grep -ci '^ *xmp7 ' dut.cir`
 if $library > 0
