@@ -179,7 +179,7 @@ CTRL rises 0.6 to 1.0 mV above A at the end of each high phase, because the risi
 
 Most of the energy of the up-shifter comes from VDDH, 478 to 1161 fJ per cycle. The sizing runs point to contention between MP2 and the pull-down of X, and to current through the output inverters while the slow edges of X cross the middle of the swing. The current was not split device by device. It is the largest cost of the cell and a target for the next sizing.
 
-The as-published up-shifter never charges CTRL from 0 V, yet its toggle gate, which starts from the DC operating point rather than from CTRL at 0 V, shows output edges at 9 of 13 corners. A probe of that run at slow found CTRL between 0.98 and 3.09 V, far above A's 1.08 V swing, so the charge on CTRL comes from leakage towards VDDH in the operating point and not from A. This is the hidden dead charge path of DR6 in the design review, and the gates that start from CTRL at 0 V, ctrl_charge and input_limits, show that the form does not switch.
+The as-published up-shifter never charges CTRL from 0 V, yet its toggle gate, which starts from the DC operating point rather than from CTRL at 0 V, shows output edges at 9 of 13 corners. The toggle table of the up-shifter gives the range of CTRL in that run. At slow CTRL lies between 0.98 and 3.09 V, far above A's 1.08 V swing, so the charge on CTRL comes from leakage towards VDDH in the operating point and not from A. This is the hidden dead charge path of DR6 in the design review, and the gates that start from CTRL at 0 V, ctrl_charge and input_limits, show that the form does not switch.
 
 .. include:: ../sizing/results/lsup_ctrl_charge.rst
 .. include:: ../sizing/results/lsup_x_floor.rst

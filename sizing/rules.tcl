@@ -75,7 +75,7 @@ namespace eval glean::sizing {
             }
             shown {
                 lsdn {delay_rise_ns delay_fall_ns energy_total_fj energy_a_fj}
-                lsup {delay_rise_ns delay_fall_ns energy_total_fj energy_a_fj}
+                lsup {delay_rise_ns delay_fall_ns energy_total_fj energy_a_fj ctrl_min_v ctrl_max_v}
             }
         }
     }

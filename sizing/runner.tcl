@@ -226,12 +226,12 @@ proc glean::sizing::finish {folder handle} {
 
 proc glean::sizing::read_run {folder} {
     set path [file join $folder run.log]
-    if {![file exists $path]} { error "$folder: no run.log" }
+    if {![file exists $path]} { error "no run.log" }
     set handle [open $path]
     set text [read $handle]
     close $handle
     foreach pattern {{^Error} {error:} {Simulation interrupted} {doAnalyses:} {measure .* failed}} {
-        if {[regexp -line -nocase $pattern $text]} { error "$folder: ngspice reported '[regexp -inline -line -nocase "$pattern.*" $text]'" }
+        if {[regexp -line -nocase $pattern $text]} { error "ngspice reported '[regexp -inline -line -nocase "$pattern.*" $text]'" }
     }
     return [parse_figures $text]
 }

@@ -54,6 +54,12 @@ echo "energy_a_fj = $&e_a"
 echo "energy_vdd_fj = $&e_vdd"
 echo "energy_vddh_fj = $&e_vddh"
 echo "energy_total_fj = $&e_total"
+
+* range of CTRL, which shows where its charge comes from
+let ctrl_low = minimum(v(xdut.x1.ctrl))
+let ctrl_high = maximum(v(xdut.x1.ctrl))
+echo "ctrl_min_v = $&ctrl_low"
+echo "ctrl_max_v = $&ctrl_high"
 quit
 .endc
 
