@@ -16,7 +16,7 @@ all: layout extract
 layout: $(GDS)
 
 .SECONDEXPANSION:
-build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.cdl cells/template.tcl
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.cdl cells/template.tcl sizing/runner.tcl
 	@mkdir -p build/gds build/lef build/magic/$*
 	cd build/magic/$* && $(MAGIC) $(CURDIR)/cells/$*/$*.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef

@@ -1,28 +1,18 @@
-source [file join [file dirname [file normalize [info script]]] .. template.tcl]
-
-set cdl [file join [file dirname [file normalize [info script]]] glean_lsup_ss_x1.cdl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. template.tcl]
+source [file join $here .. .. sizing runner.tcl]
 
 # fingers per device; LVS merges parallel fingers back into the CDL's single device
 set fingers {MP1 2 MN2 2 MN5 2 MCO 2 MN9 2}
 
-proc cdl_sizes {path} {
-    set scale {u 1.0 n 0.001}
-    set sizes {}
-    set handle [open $path]
-    foreach line [split [read $handle] \n] {
-        if {![regexp -nocase {^(M\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $line -> name model]} continue
-        foreach key {w l} {
-            regexp -nocase "\\m$key=(\[0-9.\]+)(\[un\])" $line -> value unit
-            dict set sizes $name $key [expr {$value * [dict get $scale [string tolower $unit]]}]
-        }
-        dict set sizes $name model $model
-    }
-    close $handle
-    return $sizes
-}
-
 # the wiring below is drawn around the present sizes; after a W or L change in the CDL, run DRC and LVS again
-set sizes [cdl_sizes $cdl]
+set handle [open [file join $here glean_lsup_ss_x1.cdl]]
+set sizes {}
+foreach device [glean::sizing::devices [read $handle]] {
+    lassign $device name drain gate source bulk model w l
+    dict set sizes $name [dict create model $model w $w l $l]
+}
+close $handle
 
 proc place {name x y {orientation 0}} {
     global sizes fingers
@@ -30,7 +20,7 @@ proc place {name x y {orientation 0}} {
     if {[dict exists $fingers $name]} {
         set nf [dict get $fingers $name]
     }
-    set w [expr {[dict get $sizes $name w] / $nf}]
+    set w [expr {double([dict get $sizes $name w]) / $nf}]
     glean::device $name [dict get $sizes $name model] $x $y \
         w $w l [dict get $sizes $name l] nf $nf guard 0 topc 0 botc 0 orient $orientation
 }
