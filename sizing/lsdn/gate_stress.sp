@@ -1,105 +1,137 @@
-glean_lsdn_ss_x1 thin-oxide stress and junction bias, A toggling then held high
+glean_lsdn_ss_x1 thin-oxide stress and junction bias over full cycles and in each held state
 .include corner.inc
 .include dut.cir
 
-.param period=5n edge={0.1n/0.6}
-.param start=2n cycles=4
+.param period=5n edge={0.1n/0.6} start=2n cycles=20
+.param hold_start={start+cycles*period}
 
 Vvdd vdd 0 {vdd}
 Vvddh vddh 0 {vddh}
-Va a 0 pulse(0 {vddh} {start} {edge} {edge} {period/2-edge} {period} {cycles})
-Vhold hold 0 pwl(0 0 {start+cycles*period} 0 {start+cycles*period+edge} {vddh})
-Xdut ah y vdd vddh 0 dut
-Bsum ah 0 v = v(a) + v(hold)
-Cload y 0 10f
+Vtoggle toggle 0 pulse(0 {vddh} {start} {edge} {edge} {period/2-edge} {period} {cycles})
+Vrise rise 0 pwl(0 0 {hold_start} 0 {hold_start+edge} {vddh})
+Blow a_low 0 v = v(toggle)
+Bhigh a_high 0 v = v(toggle) + v(rise)
+Xlow a_low y_low vdd vddh 0 dut
+Xhigh a_high y_high vdd vddh 0 dut
+Clow y_low 0 10f
+Chigh y_high 0 10f
 
-.ic v(xdut.x1.ctrl)=0
+.ic v(xlow.x1.ctrl)=0 v(xhigh.x1.ctrl)=0
 
 .control
 set num_threads=1
-tran 1p 32n 0 5p
 
-let rail_y = v(vdd)[0]
-let outb = v(xdut.x1.outb)
-let x = v(xdut.x1.x)
-let xb = v(xdut.x1.xb)
-let n1 = v(xdut.x1.n1)
-let ctrl = v(xdut.x1.ctrl)
+* full cycles on a fine step, then the 500 ns hold on a coarse one
+stop after 200000
+tran 1p 103n 0 5p
+stop after 150000
+tran 1p 603n 0 50p
 
-* gate oxide of the thin devices MP8, MN8, MP9 and MN9
-let stress = abs(x)
-let new = abs(v(vdd)-x)
-let stress = (stress + new + abs(stress - new))/2
-let new = abs(xb)
-let stress = (stress + new + abs(stress - new))/2
-let new = abs(v(vdd)-xb)
-let stress = (stress + new + abs(stress - new))/2
-let new = abs(x-xb)
-let stress = (stress + new + abs(stress - new))/2
-let new = abs(xb-v(y))
-let stress = (stress + new + abs(stress - new))/2
-
-* junctions to the substrate and to the VDD well
-let forward = -outb
-let new = -x
-let forward = (forward + new + abs(forward - new))/2
-let new = -n1
-let forward = (forward + new + abs(forward - new))/2
-let new = -v(ah)
-let forward = (forward + new + abs(forward - new))/2
-let new = -xb
-let forward = (forward + new + abs(forward - new))/2
-let new = -v(y)
-let forward = (forward + new + abs(forward - new))/2
-let new = outb - v(vdd)
-let forward = (forward + new + abs(forward - new))/2
-let new = x - v(vdd)
-let forward = (forward + new + abs(forward - new))/2
-let new = xb - v(vdd)
-let forward = (forward + new + abs(forward - new))/2
-let new = v(y) - v(vdd)
-let forward = (forward + new + abs(forward - new))/2
-
-* the published form has MP1 in a BULK well and a thin-oxide latch on OUTB, so look for MN4 before probing BULK
+* the published form has MP1 in a BULK well and a thin-oxide latch on OUTB
 set published = `grep -ci '^ *xmn4 ' dut.cir`
-if $published > 0
-  let well = v(xdut.x1.bulk)
-  let new = v(vdd) - well
-  let forward = (forward + new + abs(forward - new))/2
-  let new = abs(outb)
-  let stress = (stress + new + abs(stress - new))/2
-  let new = abs(v(vdd)-outb)
-  let stress = (stress + new + abs(stress - new))/2
-  let new = abs(outb-x)
-  let stress = (stress + new + abs(stress - new))/2
-else
-  let well = v(vddh)
+
+set peak = 0
+set held = 0
+set forward = -10
+set source_forward = -10
+set drain_forward = -10
+set outb_min = 10
+set x_min = 10
+set x_max = -10
+set y_min = 10
+set y_max = -10
+
+foreach run 1 2
+  setplot tran$run
+  let rail = v(vdd)
+  let low_a = v(a_low)
+  let low_outb = v(xlow.x1.outb)
+  let low_x = v(xlow.x1.x)
+  let low_xb = v(xlow.x1.xb)
+  let low_n1 = v(xlow.x1.n1)
+  let low_ctrl = v(xlow.x1.ctrl)
+  let low_y = v(y_low)
+  let high_a = v(a_high)
+  let high_outb = v(xhigh.x1.outb)
+  let high_x = v(xhigh.x1.x)
+  let high_xb = v(xhigh.x1.xb)
+  let high_n1 = v(xhigh.x1.n1)
+  let high_ctrl = v(xhigh.x1.ctrl)
+  let high_y = v(y_high)
+  if $published > 0
+    let low_well = v(xlow.x1.bulk)
+    let high_well = v(xhigh.x1.bulk)
+    set pairs = ( abs(low_x-low_xb) abs(low_x-rail) abs(low_x) abs(low_xb-rail) abs(low_xb) abs(low_xb-low_y) abs(low_y-rail) abs(low_y) abs(high_x-high_xb) abs(high_x-rail) abs(high_x) abs(high_xb-rail) abs(high_xb) abs(high_xb-high_y) abs(high_y-rail) abs(high_y) abs(low_outb-low_x) abs(low_outb-rail) abs(low_outb) abs(high_outb-high_x) abs(high_outb-rail) abs(high_outb) )
+  else
+    let low_well = v(vddh)
+    let high_well = v(vddh)
+    set pairs = ( abs(low_x-low_xb) abs(low_x-rail) abs(low_x) abs(low_xb-rail) abs(low_xb) abs(low_xb-low_y) abs(low_y-rail) abs(low_y) abs(high_x-high_xb) abs(high_x-rail) abs(high_x) abs(high_xb-rail) abs(high_xb) abs(high_xb-high_y) abs(high_y-rail) abs(high_y) )
+  end
+
+  * terminal pairs of MP8, MN8, MP9 and MN9, and of the published latch
+
+  foreach across $pairs
+    let stress = $across
+    let top = vecmax(stress)
+    if top > $peak
+      set peak = $&top
+    end
+    if $run = 2
+      meas tran rest avg stress from=502n to=602n
+      if rest > $held
+        set held = $&rest
+      end
+    end
+  end
+
+  * junctions to the substrate, to the VDD well and to MP1's well
+  foreach bias -low_outb -low_x -low_n1 -low_a -low_xb -low_y low_outb-rail low_x-rail low_xb-rail low_y-rail low_a-low_well low_ctrl-low_well rail-low_well -high_outb -high_x -high_n1 -high_a -high_xb -high_y high_outb-rail high_x-rail high_xb-rail high_y-rail high_a-high_well high_ctrl-high_well rail-high_well
+    let value = vecmax($bias)
+    if value > $forward
+      set forward = $&value
+    end
+  end
+  let value = max(vecmax(low_a-low_well), vecmax(high_a-high_well))
+  if value > $source_forward
+    set source_forward = $&value
+  end
+  let value = max(vecmax(low_ctrl-low_well), vecmax(high_ctrl-high_well))
+  if value > $drain_forward
+    set drain_forward = $&value
+  end
+
+  let value = min(vecmin(low_outb), vecmin(high_outb))
+  if value < $outb_min
+    set outb_min = $&value
+  end
+  let value = min(vecmin(low_x), vecmin(high_x))
+  if value < $x_min
+    set x_min = $&value
+  end
+  let value = max(vecmax(low_x), vecmax(high_x))
+  if value > $x_max
+    set x_max = $&value
+  end
+  let value = min(vecmin(low_y), vecmin(high_y))
+  if value < $y_min
+    set y_min = $&value
+  end
+  let value = max(vecmax(low_y), vecmax(high_y))
+  if value > $y_max
+    set y_max = $&value
+  end
 end
 
-* MP1 source on A and drain on CTRL
-let new = v(ah) - well
-let forward = (forward + new + abs(forward - new))/2
-let source_forward = maximum(new)
-let new = ctrl - well
-let forward = (forward + new + abs(forward - new))/2
-let drain_forward = maximum(new)
-
-let thin_oxide = maximum(stress)
-let junction_forward = maximum(forward)
-let outb_low = minimum(outb)
-let x_low = minimum(x)
-let x_high = maximum(x)
-let y_low = minimum(v(y))
-let y_high = maximum(v(y))
-echo "thin_oxide_v = $&thin_oxide"
-echo "junction_forward_v = $&junction_forward"
-echo "mp1_source_forward_v = $&source_forward"
-echo "mp1_drain_forward_v = $&drain_forward"
-echo "outb_min_v = $&outb_low"
-echo "x_min_v = $&x_low"
-echo "x_max_v = $&x_high"
-echo "y_min_v = $&y_low"
-echo "y_max_v = $&y_high"
+echo "thin_oxide_peak_v = $peak"
+echo "thin_oxide_held_v = $held"
+echo "junction_forward_v = $forward"
+echo "mp1_source_forward_v = $source_forward"
+echo "mp1_drain_forward_v = $drain_forward"
+echo "outb_min_v = $outb_min"
+echo "x_min_v = $x_min"
+echo "x_max_v = $x_max"
+echo "y_min_v = $y_min"
+echo "y_max_v = $y_max"
 quit
 .endc
 .end
