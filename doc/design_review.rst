@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding against the GLEAN design with the case that shows it, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test belongs to a part that is not built yet names that part, and signoff/pending holds a row for it.
+GLEAN rests on a reproduced single-supply shifter that keeps its state as charge on CTRL, drawn in both directions as double-height cells that share the rails of sg13g2_stdcell rows, and on the project's own tools that size, draw and judge those cells. Each finding below is a case that broke the library plan, a circuit, the template or one of those tools. It gives the case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, signoff/pending holds a row for it.
 
 The figures in the failing-case column come from the short schematic runs that were made to raise each finding, at sizes of their own, and those runs are not kept. The figures of the present design are in the study and in the runs that the last column names.
 

@@ -87,7 +87,7 @@ The other cells follow the same rule. A down-shifter takes A from VDDH and drive
 Limits
 ------
 
-Every limit below holds at every corner on the extracted netlist. The rows of ``signoff/glean.limits.toml`` carry the same numbers, and ``signoff`` judges them.
+Every limit below holds at every corner on the extracted netlist, except the mismatch yield, which is judged at typ, slow and ss_cold. Those are the typical case, the slow view and the corner where CTRL charges weakest, and 500 samples at all thirteen corners do not fit the CI time. The rows of ``signoff/glean.limits.toml`` carry the same numbers, and ``signoff`` judges them.
 
 .. list-table::
    :header-rows: 1
@@ -114,13 +114,16 @@ Every limit below holds at every corner on the extracted netlist. The rows of ``
      - a high pulse at min_pulse_width with both edges at max_transition, CTRL from 0 V
      - switches
    * - gate_stress
-     - highest voltage across any thin-oxide gate, drain or source
-     - at most the corner's VDD
+     - highest voltage between any two terminals of a thin-oxide device at any instant, over full input cycles
+     - at most 1.65 V
+   * - gate_stress
+     - the same voltage held in each input state, averaged over the last 100 ns of a 500 ns hold
+     - at most the corner's VDD plus 10 mV
    * - gate_stress
      - highest forward bias of any junction
      - at most 0.3 V
    * - mismatch
-     - share of 500 samples that pass
+     - share of 500 samples that pass, at typ, slow and ss_cold
      - at least 99 %
 
 Each cell has its own leakage limits, set from its schematic leakage at the hot corners with margin for the parasitics and for the spread between corners. A cell not yet sized carries 100 nA from each source until its sizing sets its own limits.
@@ -151,7 +154,7 @@ Each cell has its own leakage limits, set from its schematic leakage at the hot 
 
 A static current is the magnitude of the current that a source delivers, averaged over the last 100 ns of a 500 ns hold, because a current either way across a junction is leakage. The leakage bench starts each cell in the wrong latch state with CTRL at 0 V, so a cell that cannot leave that state shows it either in Y or in its current.
 
-gate_stress is measured over full input cycles at the stated rate and with A held at its highest level, so both edges of A and both states of the latch are seen.
+gate_stress runs A over full input cycles at the stated rate and then holds it for 500 ns in each input state, so both edges of A and both states of the latch are seen. A thin-oxide device is stressed by the voltage between any two of its gate, drain, source and bulk. The peak limit of 1.65 V is the highest supply at which the kit characterises its own thin-oxide sg13g2_stdcell, so a transient within it is one that the kit's own cells see in use. Every CMOS stage overshoots its rails by tens of millivolts through the gate-drain capacitance of the next stage, so the corner's VDD applies only to the held voltage. The 10 mV above VDD covers the balance of junction and gate leakage at a node that a conducting device holds at its rail, and a node that rests higher is being pumped or fed from VDDH.
 
 A mismatch sample passes when it switches with full swing within two input periods and its static current stays within the leakage limit. Switching alone gives a second yield, which is reported beside it.
 

@@ -1,12 +1,12 @@
 Study of the single-supply shifter
 ==================================
 
-The study reproduces the single-supply level-up/down shifter of "Low-power single-supply level-up/down shifter for multi-supply SoCs" (sections II.2 and II.3, and the device list of Table 1) in IHP SG13G2, and sets it against the three circuits that the paper compares it with. This part of the study covers the schematic sizing of the two central cells, glean_lsdn_ss_x1 and glean_lsup_ss_x1, in their library forms, and one run of the as-published netlist of each direction at the same conditions. Figures after extraction and the comparison with the other circuits belong to later parts.
+The single-supply shifter of "Low-power single-supply level-up/down shifter for multi-supply SoCs" (sections II.2 and II.3, and the device list of Table 1) moves a logic level with one supply, VS, and keeps its state as charge on a node CTRL that A charges through the small pass device MP1. GLEAN reproduces it in IHP SG13G2 in both directions, as glean_lsdn_ss_x1 with VS at VDD and glean_lsup_ss_x1 with VS at VDDH, and sets it against the three circuits that the paper compares it with. The figures below come from schematic simulation of both cells in their library forms and of the as-published netlist of each direction at the same conditions. Figures after extraction come with the extracted benches.
 
 Forms
 -----
 
-The as-published netlist is the paper's circuit as the plan reconstructs it. MN5 is diode-connected with its gate on X, MP1 sits in a well BULK that MN4 ties to A and MP4 ties to the supply VS, and all devices are thick-oxide. It is kept in ``sizing/published/`` for both directions and runs through every gate.
+The as-published netlist is the paper's circuit as reconstructed from its running text and device list. MN5 is diode-connected with its gate on X, and MP1 sits in a well BULK that MN4 ties to A and MP4 ties to the supply VS. Every device of the up-shifter is thick-oxide. In the down-shifter, whose supply is VDD, the latch devices MP2, MP3 and MN3 and the output inverters are thin-oxide. It is kept in ``sizing/published/`` for both directions and runs through every gate.
 
 The library forms carry the smallest departures that made every gate pass or that a gate forced. Each departure is listed with the failing case that forced it.
 
