@@ -1,8 +1,6 @@
 DRAWN := glean_lsdn_ss_x1 glean_lsup_ss_x1
 CONFIG := signoff/glean.toml
-KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON_EXE ?= python3
-MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 GDS := $(DRAWN:%=build/gds/%.gds)
 BUILT_LEF := $(DRAWN:%=build/lef/%.lef)
@@ -11,15 +9,18 @@ EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 .PHONY: all layout extract lef-update study test unit arrange signoff clean
 .DELETE_ON_ERROR:
 
+# the layout build deletes its own targets under the cell's lock, and make must not delete
+# a GDS or LEF that a concurrent build of the cell has just written
+.PRECIOUS: build/gds/%.gds build/lef/%.lef
+
 all: layout extract
 
 layout: $(GDS)
 
 .SECONDEXPANSION:
-build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.cdl cells/template.tcl sizing/runner.tcl
-	@mkdir -p build/gds build/lef build/magic/$*
-	cd build/magic/$* && $(MAGIC) $(CURDIR)/cells/$*/$*.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.cdl cells/template.tcl cells/draw.tcl \
+		cells/build.sh sizing/runner.tcl
+	sh cells/build.sh $*
 
 extract: $(EXTRACTED)
 

@@ -72,7 +72,6 @@ proc glean::terminal {name layer x0 y0 x1 y1 use class} {
 }
 
 proc glean::cell {name sites} {
-    variable root
     variable site
     variable height
     variable cell $name
@@ -84,7 +83,6 @@ proc glean::cell {name sites} {
     if {![string is integer -strict $sites] || $sites < 1} {
         fail "width must be a whole number of sites, not $sites"
     }
-    file delete -force [file join $root build gds $name.gds] [file join $root build lef $name.lef]
 
     # no DigiBnd, as in sg13g2_stdcell: Magic draws it as digisub and would extract that area as its own substrate
     drc off
@@ -412,17 +410,18 @@ proc glean::pin {name x y0 y1 {direction input}} {
     terminal $name m1 $x0 $y0 $x1 $y1 signal $direction
 }
 
+# GDS and LEF into the working folder
 proc glean::finish {} {
-    variable root
     variable cell
 
-    file mkdir [file join $root build gds] [file join $root build lef]
+    set folder [pwd]
+    file delete [file join $folder $cell.gds] [file join $folder $cell.lef]
     select top cell
     box values 0 0 0 0
-    gds write [file join $root build gds $cell.gds]
-    lef write [file join $root build lef $cell]
+    gds write [file join $folder $cell.gds]
+    lef write [file join $folder $cell]
     foreach kind {gds lef} {
-        if {![file exists [file join $root build $kind $cell.$kind]]} {
+        if {![file exists [file join $folder $cell.$kind]]} {
             fail "Magic wrote no $kind file"
         }
     }

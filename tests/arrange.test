@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+set cells [file join $root build tests arrange cells]
 
 proc arrange {name args} {
     global root python
@@ -13,15 +14,21 @@ proc arrange {name args} {
     return [list $status [lsearch -inline -regexp [split $output \n] {^\d+ passed, \d+ failed$}]]
 }
 
-exec magic -dnull -noconsole -rcfile $magicrc [file join $root tests cases glean_template_demo glean_template_demo.tcl]
-exec magic -dnull -noconsole -rcfile $magicrc [file join $root tests cases template oxide_near_top.tcl]
+file delete -force $cells
+file mkdir $cells
+set here [pwd]
+cd $cells
+foreach script {glean_template_demo/glean_template_demo.tcl template/oxide_near_top.tcl} {
+    exec magic -dnull -noconsole -rcfile $magicrc [file join $root cells draw.tcl] [file join $root tests cases $script]
+}
+cd $here
 
 test arrange-1 {the demo cell is clean in every arrangement} -body {
-    arrange demo [file join $root build gds glean_template_demo.gds]
+    arrange demo [file join $cells glean_template_demo.gds]
 } -result {0 {25 passed, 0 failed}}
 
 test arrange-2 {oxide 0.39 um below the top edge fails when stacked} -body {
-    lassign [arrange near_top [file join $root build gds glean_case_oxide_near_top.gds]] status last
+    lassign [arrange near_top [file join $cells glean_case_oxide_near_top.gds]] status last
     list $status [regexp {passed, [1-9][0-9]* failed} $last]
 } -result {1 1}
 

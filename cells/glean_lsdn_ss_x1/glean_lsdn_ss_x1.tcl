@@ -122,4 +122,3 @@ glean::pin A 4.32 4.22 5.07 input
 glean::pin Y 11.04 4.35 5.45 output
 
 glean::finish
-quit -noprompt

@@ -178,4 +178,3 @@ glean::pin A 0.96 0.47 3.24 input
 glean::pin Y 16.80 4.60 5.91 output
 
 glean::finish
-quit -noprompt

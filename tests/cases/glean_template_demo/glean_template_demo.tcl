@@ -21,4 +21,3 @@ glean::pin A 2.88 4.50 6.50 input
 glean::pin Y 8.16 4.50 6.50 output
 
 glean::finish
-quit -noprompt

@@ -10,4 +10,3 @@ glean::rect 7.00 6.60 8.00 6.90 hvndiff
 glean::rect 7.00 6.60 8.00 6.90 m1
 
 glean::finish
-quit -noprompt

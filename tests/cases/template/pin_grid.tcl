@@ -5,4 +5,3 @@ glean::cell glean_case_pin_grid 20
 glean::frame
 glean::pin A $x 4.50 6.50 input
 glean::finish
-quit -noprompt
