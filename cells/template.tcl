@@ -34,7 +34,11 @@ namespace eval glean {
     variable islands {}
     variable columns {}
     variable signals {}
+    variable sizes {}
+    variable placed {}
 }
+
+source [file join $glean::root sizing runner.tcl]
 
 proc glean::fail {message} {
     variable cell
@@ -79,6 +83,8 @@ proc glean::cell {name sites} {
     variable islands {}
     variable columns {}
     variable signals {}
+    variable sizes {}
+    variable placed {}
 
     if {![string is integer -strict $sites] || $sites < 1} {
         fail "width must be a whole number of sites, not $sites"
@@ -378,6 +384,49 @@ proc glean::device {name type x y args} {
     return $name
 }
 
+# device of the cell's CDL with its W split over the fingers, which LVS merges back into one device
+proc glean::place {name x y args} {
+    variable sizes
+    variable placed
+
+    if {![dict exists $sizes $name]} {
+        fail "$name is not in the netlist"
+    }
+    set options [dict merge {nf 1 orient 0} $args]
+    set fingers [dict get $options nf]
+    lassign [dict get $sizes $name] model w l
+    lappend placed $name
+    device $name $model $x $y w [expr {double($w) / $fingers}] l $l nf $fingers \
+        guard 0 topc 0 botc 0 orient [dict get $options orient]
+}
+
+# sizes from the cell's CDL through the study's strict reader
+proc glean::read_sizes {} {
+    variable root
+    variable cell
+    variable sizes
+
+    set path [file join $root cells $cell $cell.cdl]
+    if {[catch {open $path} handle]} {
+        fail "cannot read [file tail $path]: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    if {[catch {
+        lassign [glean::sizing::subckt_name $text] name
+        set devices [glean::sizing::devices $text]
+    } message]} {
+        fail "[file tail $path]: $message"
+    }
+    if {$name ne $cell} {
+        fail "[file tail $path] holds $name, not $cell"
+    }
+    foreach device $devices {
+        lassign $device name drain gate source bulk model w l
+        dict set sizes $name [list $model $w $l]
+    }
+}
+
 # poly contact with its own pad, so gate wiring stays clear of the neighbouring strips
 proc glean::gate_contact {x y {along x}} {
     rect [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] poly
@@ -413,6 +462,14 @@ proc glean::pin {name x y0 y1 {direction input}} {
 # GDS and LEF into the working folder
 proc glean::finish {} {
     variable cell
+    variable sizes
+    variable placed
+
+    foreach name [dict keys $sizes] {
+        if {$name ni $placed} {
+            fail "$name of the netlist is not drawn"
+        }
+    }
 
     set folder [pwd]
     file delete [file join $folder $cell.gds] [file join $folder $cell.lef]

@@ -2,34 +2,35 @@ source [file join [file dirname [file normalize [info script]]] .. template.tcl]
 
 glean::cell glean_lsdn_ss_x1 24
 
+# the wiring is drawn around the present sizes, so a W or L change in the CDL needs DRC and LVS again
+glean::read_sizes
+
 glean::column 0.65 2.89
 glean::island 2.89 4.85
 glean::column 4.85 7.09
 glean::frame
 
-set bare {nf 1 guard 0 topc 0 botc 0}
-
-# left column: MCO under the rail, MC above it
-glean::device MCO sg13_hv_nmos 1.77 1.79 w 1.0 l 1.5 {*}$bare orient 90
-glean::device MC sg13_hv_nmos 1.77 6.02 w 1.0 l 1.0 {*}$bare orient 90
+# left column
+glean::place MCO 1.77 1.79 orient 90
+glean::place MC 1.77 6.02 orient 90
 
 # vddh island
-glean::device MP1 sg13_hv_pmos 3.87 4.94 w 0.3 l 0.4 {*}$bare orient 90
+glean::place MP1 3.87 4.94 orient 90
 
-# right column: MN3 and MN2 under the rail, MN1 and MN5 in series above it
-glean::device MN3 sg13_hv_nmos 5.97 1.265 w 0.3 l 0.45 {*}$bare orient 90
-glean::device MN2 sg13_hv_nmos 5.97 2.605 w 0.6 l 0.45 {*}$bare orient 90
-glean::device MN1 sg13_hv_nmos 5.97 4.725 w 1.0 l 0.45 {*}$bare orient 90
-glean::device MN5 sg13_hv_nmos 5.97 5.555 w 1.0 l 0.45 {*}$bare orient 90
+# right column
+glean::place MN3 5.97 1.265 orient 90
+glean::place MN2 5.97 2.605 orient 90
+glean::place MN1 5.97 4.725 orient 90
+glean::place MN5 5.97 5.555 orient 90
 
-# vdd band: latch pull-ups below the rail, keeper and output buffer above it
-glean::device MP3 sg13_hv_pmos 8.43 2.57 w 0.3 l 0.4 {*}$bare
-glean::device MP2 sg13_hv_pmos 9.21 2.57 w 0.3 l 0.4 {*}$bare
-glean::device MP6 sg13_hv_pmos 8.25 4.89 w 0.6 l 0.4 {*}$bare
-glean::device MP8 sg13_lv_pmos 9.74 4.84 w 0.5 l 0.13 {*}$bare
-glean::device MP9 sg13_lv_pmos 10.76 4.84 w 1.12 l 0.13 {*}$bare
-glean::device MN8 sg13_lv_nmos 9.74 6.64 w 0.3 l 0.13 {*}$bare
-glean::device MN9 sg13_lv_nmos 10.76 6.64 w 0.74 l 0.13 {*}$bare
+# vdd band
+glean::place MP3 8.43 2.57
+glean::place MP2 9.21 2.57
+glean::place MP6 8.25 4.89
+glean::place MP8 9.74 4.84
+glean::place MP9 10.76 4.84
+glean::place MN8 9.74 6.64
+glean::place MN9 10.76 6.64
 
 # VSS
 glean::rect 1.34 0 2.20 0.98 m1
@@ -53,7 +54,7 @@ glean::rect 6.47 5.33 7.15 5.78 poly
 glean::rect 6.95 3.78 7.15 5.78 poly
 glean::gate_contact 7.05 3.78
 
-# OUTB: trunk under the rail, MP1's gate leg to the island, metal2 jumper to MP6
+# OUTB
 glean::rect 2.27 1.04 2.70 2.54 poly
 glean::rect 2.40 1.04 2.70 3.17 poly
 glean::gate_contact 2.55 3.02
@@ -73,7 +74,7 @@ glean::via 7.40 4.83
 glean::rect 7.25 2.05 7.55 4.98 m2
 glean::rect 7.40 4.68 7.99 4.98 m1
 
-# X: metal2 jumper from the latch to MN5 and the buffer
+# X
 glean::rect 5.89 0.77 9.73 0.93 m1
 glean::rect 9.47 0.77 9.73 2.65 m1
 glean::rect 8.23 0.70 8.63 2.42 poly
@@ -86,7 +87,7 @@ glean::gate_contact 8.95 5.97
 glean::rect 8.95 5.89 9.805 6.05 poly
 glean::rect 9.675 5.09 9.805 6.49 poly
 
-# A: MN2's gate leg rises to the island row
+# A
 glean::rect 4.85 2.38 5.67 2.83 poly
 glean::rect 4.85 2.38 5.05 4.46 poly
 glean::gate_contact 4.95 4.31
@@ -112,7 +113,8 @@ glean::rect 10.695 5.40 10.825 6.27 poly
 glean::gate_contact 10.76 5.83 y
 glean::rect 11.10 4.35 11.30 6.94 m1
 
-# square off the pSD over the upper band pieces and carry it to the side edge, where it merges with the kit cells' pSD
+# The pSD over the upper band pieces is squared off and carried to the side edge, where it merges
+# with the pSD of the kit cells.
 box values 7.53 3.96 11.55 5.80
 units internal
 property MASKHINTS_PSD [box values]

@@ -1,64 +1,42 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. template.tcl]
-source [file join $here .. .. sizing runner.tcl]
-
-# fingers per device; LVS merges parallel fingers back into the CDL's single device
-set fingers {MP1 2 MN2 2 MN5 2 MCO 2 MN9 2}
-
-# the wiring below is drawn around the present sizes; after a W or L change in the CDL, run DRC and LVS again
-set handle [open [file join $here glean_lsup_ss_x1.cdl]]
-set sizes {}
-foreach device [glean::sizing::devices [read $handle]] {
-    lassign $device name drain gate source bulk model w l
-    dict set sizes $name [dict create model $model w $w l $l]
-}
-close $handle
-
-proc place {name x y {orientation 0}} {
-    global sizes fingers
-    set nf 1
-    if {[dict exists $fingers $name]} {
-        set nf [dict get $fingers $name]
-    }
-    set w [expr {double([dict get $sizes $name w]) / $nf}]
-    glean::device $name [dict get $sizes $name model] $x $y \
-        w $w l [dict get $sizes $name l] nf $nf guard 0 topc 0 botc 0 orient $orientation
-}
+source [file join [file dirname [file normalize [info script]]] .. template.tcl]
 
 glean::cell glean_lsup_ss_x1 41
+
+# the wiring is drawn around the present sizes, so a W or L change in the CDL needs DRC and LVS again
+glean::read_sizes
 
 glean::column 3.36 12.26
 glean::island 12.26 17.14
 glean::column 17.14 19.00
 glean::frame
 
-# vdd band piece and its strips
-place MN1 1.95 0.855 90
-# MP1 sits high enough that its own NWell starts at the band edge; any lower, it leaves an NWell notch
-# under 0.62 um against a cell abutted on the left
-place MP1 1.81 2.67
-place MP7 2.00 4.62
-place MN7 2.00 6.62
+# vdd band piece
+glean::place MN1 1.95 0.855 orient 90
+# MP1 sits high enough that its own NWell starts at the band edge. Any lower, it leaves an NWell
+# notch under 0.62 um against a cell abutted on the left.
+glean::place MP1 1.81 2.67 nf 2
+glean::place MP7 2.00 4.62
+glean::place MN7 2.00 6.62
 
-# left column, lower half: hold capacitor, then the latch pull-downs
-place MC 3.97 1.10 90
-place MN5 6.20 1.68 90
-place MN6 8.53 1.265 90
-place MN3 9.97 1.265 90
+# left column, lower half
+glean::place MC 3.97 1.10 orient 90
+glean::place MN5 6.20 1.68 nf 2 orient 90
+glean::place MN6 8.53 1.265 orient 90
+glean::place MN3 9.97 1.265 orient 90
 
-# left column, upper half: input pull-down and the OUTB capacitor
-place MN2 4.98 5.88 90
-place MCO 9.11 6.05
+# left column, upper half
+glean::place MN2 4.98 5.88 nf 2 orient 90
+glean::place MCO 9.11 6.05 nf 2
 
-# vddh island: latch pull-ups below the rail, output pull-ups above it
-place MP3 13.72 2.75
-place MP2 15.68 2.75
-place MP8 13.72 4.90
-place MP9 15.68 5.15
+# vddh island
+glean::place MP3 13.72 2.75
+glean::place MP2 15.68 2.75
+glean::place MP8 13.72 4.90
+glean::place MP9 15.68 5.15
 
 # right column
-place MN8 17.91 2.15 90
-place MN9 17.96 5.88 90
+glean::place MN8 17.91 2.15 orient 90
+glean::place MN9 17.96 5.88 nf 2 orient 90
 
 # VSS
 glean::rect 1.48 6.54 1.74 7.56 m1
@@ -75,13 +53,13 @@ glean::rect 18.27 4.92 18.43 7.56 m1
 glean::rect 17.83 4.92 18.43 5.18 m1
 glean::rect 17.83 6.58 18.43 6.84 m1
 
-# VDD: MP7's source, and MN5's gates through a poly bar on its left
+# VDD
 glean::rect 1.615 3.78 1.875 4.70 m1
 glean::rect 4.66 1.04 4.86 3.40 poly
 glean::gate_contact 4.76 3.25 y
 glean::rect 4.68 3.12 4.84 3.78 m1
 
-# VDDH: lower sources to the island tie, upper sources over a metal2 jumper
+# VDDH
 glean::rect 12.90 1.67 13.16 2.83 m1
 glean::rect 16.24 1.67 16.50 2.83 m1
 glean::rect 13.20 4.26 15.42 4.42 m1
@@ -90,7 +68,7 @@ glean::via 15.29 1.67
 glean::via 15.29 4.36
 glean::rect 15.14 1.67 15.44 4.36 m2
 
-# A: pin and MP1's outer sources below the rail, metal2 jumper to the gates above it
+# A
 glean::rect 0.84 0.47 1.27 0.73 m1
 glean::rect 0.84 2.44 1.16 3.24 m1
 glean::rect 0.84 3.08 2.72 3.24 m1
@@ -104,20 +82,20 @@ glean::rect 1.25 5.45 3.82 5.75 poly
 glean::rect 1.935 4.95 2.065 6.29 poly
 glean::rect 3.62 5.24 3.82 6.52 poly
 
-# AB: inverter drains to MN6's gate leg
+# AB
 glean::rect 2.26 4.23 2.42 6.70 m1
 glean::rect 2.26 4.23 9.31 4.39 m1
 glean::rect 9.11 1.04 9.31 4.45 poly
 glean::gate_contact 9.21 4.31
 
-# CTRL: MN1's gate runs on into MC's gate
+# CTRL
 glean::rect 2.83 0.79 3.54 0.92 poly
 glean::rect 3.15 0.79 3.49 2.20 poly
 glean::gate_contact 3.30 2.05
 glean::rect 1.68 1.97 3.43 2.13 m1
 glean::rect 1.68 1.97 1.94 2.44 m1
 
-# N1: metal2 under the island strap
+# N1
 glean::via 2.30 1.11
 glean::via 4.74 1.11
 glean::rect 2.30 1.01 4.74 1.21 m2
@@ -125,7 +103,7 @@ glean::rect 4.66 0.72 4.82 2.64 m1
 glean::rect 4.66 0.72 5.08 0.98 m1
 glean::rect 4.66 2.38 5.08 2.64 m1
 
-# OUTB: metal2 bus below the rail, jumper up to MN2 and MCO
+# OUTB
 glean::rect 1.22 3.08 3.20 3.28 poly
 glean::gate_contact 3.05 3.20
 glean::rect 2.92 2.70 3.35 3.28 m1
@@ -151,7 +129,7 @@ glean::rect 14.28 2.04 15.81 2.20 m1
 glean::rect 15.53 1.97 15.83 2.42 poly
 glean::gate_contact 15.68 2.12
 
-# X: latch drains in one row, then a line under the rail to the island and MN8
+# X
 glean::rect 7.33 1.55 10.94 1.81 m1
 glean::rect 10.78 1.55 10.94 3.33 m1
 glean::rect 10.78 3.17 18.40 3.33 m1
@@ -161,7 +139,7 @@ glean::rect 14.86 2.67 15.12 3.33 m1
 glean::rect 18.14 1.925 18.34 3.40 poly
 glean::gate_contact 18.24 3.25
 
-# XB: MP8's drain over the top to MP9's gate and MN9's gate leg, which drops to MN8
+# XB
 glean::rect 13.98 4.67 14.24 6.38 m1
 glean::rect 13.98 6.22 17.60 6.38 m1
 glean::rect 15.48 6.08 15.88 6.45 poly
