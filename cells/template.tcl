@@ -322,8 +322,49 @@ proc glean::frame {} {
     wells
 }
 
-proc glean::device {name type x y args} {
+# orientations of getcell as x = a u + b v and y = c u + d v of the child's (u, v)
+proc glean::oriented {extent orientation} {
+    set matrices {
+        0 {1 0 0 1} 90 {0 1 -1 0} 180 {-1 0 0 -1} 270 {0 -1 1 0}
+        h {-1 0 0 1} v {1 0 0 -1} 90h {0 -1 -1 0} 90v {0 1 1 0}
+    }
+    lassign [dict get $matrices $orientation] a b c d
+    lassign $extent u0 v0 u1 v1
+    set xs {}
+    set ys {}
+    foreach u [list $u0 $u1] {
+        foreach v [list $v0 $v1] {
+            lappend xs [expr {$a * $u + $b * $v}]
+            lappend ys [expr {$c * $u + $d * $v}]
+        }
+    }
+    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+}
+
+# bounding box of each set of types in a cell, or {} for a set that the cell lacks
+proc glean::extents {def args} {
     variable cell
+
+    load $def
+    select top cell
+    set whole [box values]
+    set result {}
+    foreach types $args {
+        select clear
+        box values {*}$whole
+        select area $types
+        if {[llength [lindex [what -list] 0]]} {
+            lappend result [select bbox]
+        } else {
+            lappend result {}
+        }
+    }
+    select clear
+    load $cell
+    return $result
+}
+
+proc glean::device {name type x y args} {
     variable width
     variable height
     variable oxide_margin
@@ -334,6 +375,9 @@ proc glean::device {name type x y args} {
     if {[dict exists $args orient]} {
         set orientation [dict get $args orient]
         set args [dict remove $args orient]
+    }
+    if {$orientation ni {0 90 180 270 h v 90h 90v}} {
+        fail "$name: orientation $orientation is not one of 0 90 180 270 h v 90h 90v"
     }
 
     # metal1-only devices unless asked, since generator vias would put metal2 across the vddh straps
@@ -350,35 +394,28 @@ proc glean::device {name type x y args} {
     getcell $def $orientation child 0 0 parent [um $x] [um $y]
     identify $name
 
+    # Magic grows ThickGateOx from every thick-oxide active type, taps and guard rings included
+    lassign [extents $def alldiff,allpolynonres alldiffhv,var,pvar] outline thick
+    if {$outline eq {}} {
+        fail "$name: generator drew no active or poly for $type"
+    }
+
+    # active and poly inside the cell
+    lassign [oriented $outline $orientation] x0 y0 x1 y1
+    if {$x + $x0 < -1e-6 || $y + $y0 < -1e-6 || $x + $x1 > $width + 1e-6 || $y + $y1 > $height + 1e-6} {
+        fail "$name: active or poly lies outside the cell"
+    }
+
     # thick-oxide keep-out at the cell edges
-    if {[string match sg13_hv_* $type]} {
-        load $def
-        select top cell
-        set whole [box values]
-        select clear
-        box values {*}$whole
-        select area hvndiff,hvndc,hvnfet,hvpdiff,hvpdc,hvpfet
-        lassign [select bbox] u0 v0 u1 v1
-        select clear
-        load $cell
-        switch -- $orientation {
-            0 {set spans [list $u0 $u1 $v0 $v1]}
-            180 {set spans [list [expr {-$u1}] [expr {-$u0}] [expr {-$v1}] [expr {-$v0}]]}
-            h {set spans [list [expr {-$u1}] [expr {-$u0}] $v0 $v1]}
-            v {set spans [list $u0 $u1 [expr {-$v1}] [expr {-$v0}]]}
-            default {
-                set reach_v [expr {max(abs($v0), abs($v1))}]
-                set reach_u [expr {max(abs($u0), abs($u1))}]
-                set spans [list [expr {-$reach_v}] $reach_v [expr {-$reach_u}] $reach_u]
-            }
-        }
-        lassign $spans a0 a1 b0 b1
-        foreach {lo hi centre limit} [list $a0 $a1 $x $width $b0 $b1 $y $height] {
-            set grow [expr {max($oxide_grow, ($oxide_min - ($hi - $lo)) / 2)}]
-            if {$centre + $lo - $grow < $oxide_margin - 1e-6 ||
-                $centre + $hi + $grow > $limit - $oxide_margin + 1e-6} {
-                fail "$name: ThickGateOx comes within $oxide_margin um of a cell edge"
-            }
+    if {$thick eq {}} {
+        return $name
+    }
+    lassign [oriented $thick $orientation] x0 y0 x1 y1
+    foreach {lo hi centre limit} [list $x0 $x1 $x $width $y0 $y1 $y $height] {
+        set grow [expr {max($oxide_grow, ($oxide_min - ($hi - $lo)) / 2)}]
+        if {$centre + $lo - $grow < $oxide_margin - 1e-6 ||
+            $centre + $hi + $grow > $limit - $oxide_margin + 1e-6} {
+            fail "$name: ThickGateOx comes within $oxide_margin um of a cell edge"
         }
     }
     return $name
