@@ -7,11 +7,22 @@ set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python
 set cells [file join $root build tests arrange cells]
 
 proc arrange {name args} {
-    global root python
+    global root python output
     set folder [file join $root build tests arrange $name]
     file delete -force $folder
     set status [catch {exec $python [file join $root tests arrange_drc.py] --run-dir $folder {*}$args 2>@1} output]
     return [list $status [lsearch -inline -regexp [split $output \n] {^\d+ passed, \d+ failed$}]]
+}
+
+# markers of one arrangement in the last run, as its count and its rules
+proc markers {arrangement} {
+    global output
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\d+)  (.*)$} $line -> count rest] && [string first $arrangement $rest] == 0} {
+            return [list $count [string trim [string range $rest [string length $arrangement] end]]]
+        }
+    }
+    return {}
 }
 
 file delete -force $cells
@@ -27,10 +38,11 @@ test arrange-1 {the demo cell is clean in every arrangement} -body {
     arrange demo [file join $cells glean_template_demo.gds]
 } -result {0 {25 passed, 0 failed}}
 
-test arrange-2 {oxide 0.39 um below the top edge fails when stacked} -body {
-    lassign [arrange near_top [file join $cells glean_case_oxide_near_top.gds]] status last
-    list $status [regexp {passed, [1-9][0-9]* failed} $last]
-} -result {1 1}
+test arrange-2 {ThickGateOx 0.425 um below the top edge is clean alone and fails TGO.e stacked across the VSS rail} -body {
+    set cell glean_case_oxide_near_top
+    lassign [arrange near_top [file join $cells $cell.gds]] status last
+    list $status $last [markers "$cell alone"] [markers "$cell R0 under $cell MX"]
+} -match glob -result {1 {24 passed, 1 failed} {0 {}} {[1-9]* {TGO.e [1-9]*}}}
 
 test arrange-3 {a missing GDS fails} -body {
     lindex [arrange missing [file join $root build gds glean_absent.gds]] 0

@@ -5,8 +5,9 @@ glean::island 3.96 6.36
 glean::column 6.36 8.73
 glean::frame
 
-# thick diffusion painted past the device check, so its oxide ends 0.39 um below the top edge
-glean::rect 7.00 6.60 8.00 6.90 hvndiff
-glean::rect 7.00 6.60 8.00 6.90 m1
+# Thick diffusion is painted past the device check, so that its ThickGateOx ends 0.425 um below
+# the top edge and 0.275 um from the substrate tie.
+glean::rect 7.00 6.40 8.00 6.865 hvndiff
+glean::rect 7.00 6.40 8.00 6.865 m1
 
 glean::finish
