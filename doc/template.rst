@@ -3,9 +3,9 @@ Cell template
 
 Every GLEAN cell is a double-height cell on the site GleanSite, 0.48 um by 7.56 um, that sits on an even pair of sg13g2_stdcell rows. The bottom half is a kit row in R0 and the top half a kit row in MX, so the cell's VDD rail lies on the shared VDD rail of the pair and its VSS rails on the outer rails. ``initialize_floorplan -additional_sites GleanSite`` makes GleanSite rows only where such a pair exists, and a cell may be placed in R0 or MX because its rails are symmetric.
 
-The procedures of ``cells/template.tcl`` draw everything below, and a cell script adds only its devices, wiring and pins.
+The procedures of ``cells/template.tcl`` draw everything below, and a cell script adds only its devices, wiring and pins. The script places each device by its name in the cell's CDL, and the template draws it with the model, width and length that the CDL gives.
 
-The VDDH strip stops 0.105 um short of the top and bottom edges. The plan ran it from edge to edge, but two cells stacked one site apart then put the ends of their strips 0.18 um apart, against 0.21 um for M2.b, and the abutment check of ``signoff`` found it. Strips of shifters in one column are joined by the VDDH stripe of the block, not by abutment.
+The VDDH strip does not reach the top and bottom edges, so strips of shifters in one column are joined by the VDDH stripe of the block, not by abutment.
 
 Frame
 -----
@@ -24,7 +24,9 @@ Frame
    * - VDD
      - Metal1 rail 0.44 um wide, centred on y = 3.78 um, full width
    * - VDDH
-     - one Metal2 strip 0.30 um wide, centred on x = 0.48 um, from y = 0.105 um to y = 7.455 um, USE POWER
+     - one Metal2 strip 0.30 um wide, centred on x = 0.48 um, USE POWER
+   * - VDDH strip ends
+     - 0.105 um short of the top and bottom edges, so that two cells stacked one site apart keep their strip ends 0.21 um apart for M2.b, where strips that reach the edges would leave 0.18 um
    * - Substrate ties
      - p+ Activ 0.30 um high under both VSS rails, full width, with contacts on x = 0.16 + 0.48k um, as the kit places them
    * - Signal pins
@@ -33,7 +35,7 @@ Frame
 Wells
 -----
 
-The VDD NWell band runs from y = 1.75 um to y = 5.81 um, which is the band that two sg13g2_stdcell rows form across their shared VDD rail, and it is drawn 0.24 um past both side edges as the kit cells draw it. The band continues through both side edges and joins the bands of the neighbouring cells. The plan gave the band as 1.74 um to 5.82 um, but the kit's GDS gives 1.75 um and 5.81 um, and the template follows the kit.
+The VDD NWell band runs from y = 1.75 um to y = 5.81 um, which is the band that two sg13g2_stdcell rows form across their shared VDD rail, and it is drawn 0.24 um past both side edges as the kit cells draw it. The band continues through both side edges and joins the bands of the neighbouring cells.
 
 A cell that needs an NWell on another net cuts the band in its middle and draws an island there. Each island is tied to VDDH through a thick-oxide n+ tie at its foot and a Metal2 strap to the VDDH strip. The rules that fix the geometry are these.
 
@@ -59,7 +61,7 @@ A cell that needs an NWell on another net cuts the band in its middle and draws 
      - not drawn
      - sg13g2_stdcell draws none, and Magic would extract the area as a separate substrate
 
-Magic grows the ThickGateOx mask 0.27 um around thick-oxide diffusion, so such diffusion stays at least 0.70 um inside every edge. The template refuses a thick-oxide device whose ThickGateOx would come within 0.43 um of an edge, an island closer than 0.90 um to the top or bottom edge, and a pin off the grid.
+Magic grows the ThickGateOx mask 0.27 um around every thick-oxide active shape, taps and guard rings included, and widens a narrower mask to 0.86 um. Thick-oxide active therefore stays at least 0.70 um inside every edge.
 
 Device placement
 ----------------
@@ -86,10 +88,17 @@ Device placement
      - columns cut in the band
      - 0.62 um from every NWell and 0.70 um from the cell edges
 
+Checks and build
+----------------
+
+The template refuses a device whose ThickGateOx would break the edge rule of the well table, a device whose active or poly lies outside the cell, an island that breaks its edge rule, a pin off the grid, a device that the CDL lacks, a device of the CDL that the script does not draw, and a CDL that the strict size reader of the study cannot read. A refusal prints the cell and its cause and ends Magic with exit status 1.
+
+``make`` draws a cell through ``cells/build.sh``. It takes a lock on the cell, deletes the cell's GDS and LEF, and runs Magic in an emptied folder, build/magic/CELL, with its own magic.log. A second build of the cell while the first holds the lock is refused and changes nothing. Magic runs the cell script through ``cells/draw.tcl``, which turns a Tcl error into exit status 1. Magic also reports many errors, such as an unknown layer or a file it cannot write, without an error status, so the build fails on any line of the log that a clean run does not print. Only a run that passes these checks and wrote both files moves its GDS and LEF into build/gds and build/lef.
+
 Width floor
 -----------
 
-A single-finger thick-oxide PMOS with L = 0.40 um has Activ 1.08 um wide, so the narrowest island is 2.32 um. With 1.80 um to the band on either side and a band piece of 0.65 um at each edge, a cell with one island needs 7.22 um, or 16 sites. The plan's figure of 15 sites leaves the edge pieces too small for their VDD ties. A thick-oxide NMOS column needs 2.37 um of p-substrate between NWells, but beside an island it widens the 1.80 um gap by only 0.57 um.
+A single-finger thick-oxide PMOS with L = 0.40 um has Activ 1.08 um wide, so the narrowest island is 2.32 um. With 1.80 um to the band on either side and a band piece of 0.65 um at each edge, a cell with one island needs 7.22 um, or 16 sites. A thick-oxide NMOS column needs 2.37 um of p-substrate between NWells, but beside an island it widens the 1.80 um gap by only 0.57 um.
 
 The two drawn cells are wider than the floor, because their thick-oxide NMOS, capacitors and wiring need columns of their own. The areas are those of the signoff report of the last run of ``signoff run signoff/glean.toml``. The kit's sg13g2_LevelUp, an I/O sub-cell of the same topology as glean_lsup_cc_x1, is given for scale.
 

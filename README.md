@@ -33,7 +33,7 @@ On a fresh machine, two commands are needed.
 
 | folder | contents |
 |---|---|
-| cells/ | one folder for each cell with its hand-written CDL and its Magic layout script, and the shared template procedures |
+| cells/ | one folder for each cell with its hand-written CDL and its Magic layout script, the shared template procedures, and the script that builds one cell |
 | lef/ | the site and one LEF for each cell, written by Magic from the layout |
 | benches/ | ngspice benches that `signoff` runs on the extracted netlists |
 | sizing/ | schematic gate benches and the runner that writes the tables of the study |
