@@ -9,6 +9,10 @@ scratch=build/magic/$cell
 log=$scratch/magic.log
 
 # lock of this cell
+if ! command -v flock >/dev/null; then
+    echo "glean: $cell: flock is missing" >&2
+    exit 1
+fi
 mkdir -p build/magic build/gds build/lef || exit 1
 exec 9>"build/magic/$cell.lock" || exit 1
 if ! flock -n 9; then

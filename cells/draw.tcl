@@ -1,5 +1,5 @@
-# Magic returns TCL_OK from a script that ends in a Tcl error, so the layout script is sourced
-# here under catch and an error ends Magic with exit status 1.
+# Magic reports a Tcl error in a script from its command line and carries on to exit 0, so the
+# layout script is sourced here under catch and an error ends Magic with exit status 1.
 
 set driver [file normalize [info script]]
 set position [lsearch -exact [lmap word $argv {file normalize $word}] $driver]
