@@ -30,13 +30,15 @@ status=0
     "$root/cells/draw.tcl" "$root/cells/$cell/$cell.tcl") >"$log" 2>&1 || status=$?
 
 # Magic prints many of its errors and still exits 0, so any line after start-up that a clean
-# run does not print fails the build. The count of CIF feedback entries is let through, because
-# the up-shifter's THKOX gives one (parent and child disagree) and the kit DRC judges the GDS.
+# run does not print fails the build. The driver lists every CIF feedback entry, and only the
+# THKOX entry "parent and child disagree" is let through: the up-shifter's hierarchy gives it,
+# and the kit DRC judges the flattened GDS.
 unexpected=$(sed -n '/ from command line\.$/,$p' "$log" | sed 1d | grep -v -E \
     -e '^   Generating output for cell [A-Za-z0-9_]+$' \
     -e '^Generating LEF output .* for cell [A-Za-z0-9_]+:$' \
     -e '^Diagnostic:  ' \
-    -e '^[0-9]+ problems occurred\.  See feedback entries\.$')
+    -e '^[0-9]+ problems occurred\.  See feedback entries\.$' \
+    -e '^Feedback #[0-9]+: CIF error in cell [A-Za-z0-9_]+, layer THKOX: parent and child disagree on CIF$')
 if [ "$status" -ne 0 ] || [ -n "$unexpected" ]; then
     if [ -n "$unexpected" ]; then
         printf '%s\n' "$unexpected" | grep -v '^    ' | head -n 10 >&2

@@ -21,4 +21,8 @@ if {[catch {source $script} message]} {
     puts stderr "glean: $name: $message$where"
     exit 1
 }
+# feedback entries, one line each, for the build's check of the log
+for {set entry 1} {$entry <= [feedback count]} {incr entry} {
+    feedback find $entry
+}
 quit -noprompt
