@@ -34,7 +34,11 @@ namespace eval glean {
     variable islands {}
     variable columns {}
     variable signals {}
+    variable sizes {}
+    variable placed {}
 }
+
+source [file join $glean::root sizing runner.tcl]
 
 proc glean::fail {message} {
     variable cell
@@ -72,7 +76,6 @@ proc glean::terminal {name layer x0 y0 x1 y1 use class} {
 }
 
 proc glean::cell {name sites} {
-    variable root
     variable site
     variable height
     variable cell $name
@@ -80,11 +83,12 @@ proc glean::cell {name sites} {
     variable islands {}
     variable columns {}
     variable signals {}
+    variable sizes {}
+    variable placed {}
 
     if {![string is integer -strict $sites] || $sites < 1} {
         fail "width must be a whole number of sites, not $sites"
     }
-    file delete -force [file join $root build gds $name.gds] [file join $root build lef $name.lef]
 
     # no DigiBnd, as in sg13g2_stdcell: Magic draws it as digisub and would extract that area as its own substrate
     drc off
@@ -318,8 +322,49 @@ proc glean::frame {} {
     wells
 }
 
-proc glean::device {name type x y args} {
+# orientations of getcell as x = a u + b v and y = c u + d v of the child's (u, v)
+proc glean::oriented {extent orientation} {
+    set matrices {
+        0 {1 0 0 1} 90 {0 1 -1 0} 180 {-1 0 0 -1} 270 {0 -1 1 0}
+        h {-1 0 0 1} v {1 0 0 -1} 90h {0 -1 -1 0} 90v {0 1 1 0}
+    }
+    lassign [dict get $matrices $orientation] a b c d
+    lassign $extent u0 v0 u1 v1
+    set xs {}
+    set ys {}
+    foreach u [list $u0 $u1] {
+        foreach v [list $v0 $v1] {
+            lappend xs [expr {$a * $u + $b * $v}]
+            lappend ys [expr {$c * $u + $d * $v}]
+        }
+    }
+    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+}
+
+# bounding box of each set of types in a cell, or {} for a set that the cell lacks
+proc glean::extents {def args} {
     variable cell
+
+    load $def
+    select top cell
+    set whole [box values]
+    set result {}
+    foreach types $args {
+        select clear
+        box values {*}$whole
+        select area $types
+        if {[llength [lindex [what -list] 0]]} {
+            lappend result [select bbox]
+        } else {
+            lappend result {}
+        }
+    }
+    select clear
+    load $cell
+    return $result
+}
+
+proc glean::device {name type x y args} {
     variable width
     variable height
     variable oxide_margin
@@ -330,6 +375,9 @@ proc glean::device {name type x y args} {
     if {[dict exists $args orient]} {
         set orientation [dict get $args orient]
         set args [dict remove $args orient]
+    }
+    if {$orientation ni {0 90 180 270 h v 90h 90v}} {
+        fail "$name: orientation $orientation is not one of 0 90 180 270 h v 90h 90v"
     }
 
     # metal1-only devices unless asked, since generator vias would put metal2 across the vddh straps
@@ -346,38 +394,74 @@ proc glean::device {name type x y args} {
     getcell $def $orientation child 0 0 parent [um $x] [um $y]
     identify $name
 
+    # Magic grows ThickGateOx from every thick-oxide active type, taps and guard rings included
+    lassign [extents $def alldiff,allpolynonres alldiffhv,var,pvar] outline thick
+    if {$outline eq {}} {
+        fail "$name: generator drew no active or poly for $type"
+    }
+
+    # active and poly inside the cell
+    lassign [oriented $outline $orientation] x0 y0 x1 y1
+    if {$x + $x0 < -1e-6 || $y + $y0 < -1e-6 || $x + $x1 > $width + 1e-6 || $y + $y1 > $height + 1e-6} {
+        fail "$name: active or poly lies outside the cell"
+    }
+
     # thick-oxide keep-out at the cell edges
-    if {[string match sg13_hv_* $type]} {
-        load $def
-        select top cell
-        set whole [box values]
-        select clear
-        box values {*}$whole
-        select area hvndiff,hvndc,hvnfet,hvpdiff,hvpdc,hvpfet
-        lassign [select bbox] u0 v0 u1 v1
-        select clear
-        load $cell
-        switch -- $orientation {
-            0 {set spans [list $u0 $u1 $v0 $v1]}
-            180 {set spans [list [expr {-$u1}] [expr {-$u0}] [expr {-$v1}] [expr {-$v0}]]}
-            h {set spans [list [expr {-$u1}] [expr {-$u0}] $v0 $v1]}
-            v {set spans [list $u0 $u1 [expr {-$v1}] [expr {-$v0}]]}
-            default {
-                set reach_v [expr {max(abs($v0), abs($v1))}]
-                set reach_u [expr {max(abs($u0), abs($u1))}]
-                set spans [list [expr {-$reach_v}] $reach_v [expr {-$reach_u}] $reach_u]
-            }
-        }
-        lassign $spans a0 a1 b0 b1
-        foreach {lo hi centre limit} [list $a0 $a1 $x $width $b0 $b1 $y $height] {
-            set grow [expr {max($oxide_grow, ($oxide_min - ($hi - $lo)) / 2)}]
-            if {$centre + $lo - $grow < $oxide_margin - 1e-6 ||
-                $centre + $hi + $grow > $limit - $oxide_margin + 1e-6} {
-                fail "$name: ThickGateOx comes within $oxide_margin um of a cell edge"
-            }
+    if {$thick eq {}} {
+        return $name
+    }
+    lassign [oriented $thick $orientation] x0 y0 x1 y1
+    foreach {lo hi centre limit} [list $x0 $x1 $x $width $y0 $y1 $y $height] {
+        set grow [expr {max($oxide_grow, ($oxide_min - ($hi - $lo)) / 2)}]
+        if {$centre + $lo - $grow < $oxide_margin - 1e-6 ||
+            $centre + $hi + $grow > $limit - $oxide_margin + 1e-6} {
+            fail "$name: ThickGateOx comes within $oxide_margin um of a cell edge"
         }
     }
     return $name
+}
+
+# device of the cell's CDL with its W split over the fingers, which LVS merges back into one device
+proc glean::place {name x y args} {
+    variable sizes
+    variable placed
+
+    if {![dict exists $sizes $name]} {
+        fail "$name is not in the netlist"
+    }
+    set options [dict merge {nf 1 orient 0} $args]
+    set fingers [dict get $options nf]
+    lassign [dict get $sizes $name] model w l
+    lappend placed $name
+    device $name $model $x $y w [expr {double($w) / $fingers}] l $l nf $fingers \
+        guard 0 topc 0 botc 0 orient [dict get $options orient]
+}
+
+# sizes from the cell's CDL through the study's strict reader
+proc glean::read_sizes {} {
+    variable root
+    variable cell
+    variable sizes
+
+    set path [file join $root cells $cell $cell.cdl]
+    if {[catch {open $path} handle]} {
+        fail "cannot read [file tail $path]: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    if {[catch {
+        lassign [glean::sizing::subckt_name $text] name
+        set devices [glean::sizing::devices $text]
+    } message]} {
+        fail "[file tail $path]: $message"
+    }
+    if {$name ne $cell} {
+        fail "[file tail $path] holds $name, not $cell"
+    }
+    foreach device $devices {
+        lassign $device name drain gate source bulk model w l
+        dict set sizes $name [list $model $w $l]
+    }
 }
 
 # poly contact with its own pad, so gate wiring stays clear of the neighbouring strips
@@ -412,17 +496,26 @@ proc glean::pin {name x y0 y1 {direction input}} {
     terminal $name m1 $x0 $y0 $x1 $y1 signal $direction
 }
 
+# GDS and LEF into the working folder
 proc glean::finish {} {
-    variable root
     variable cell
+    variable sizes
+    variable placed
 
-    file mkdir [file join $root build gds] [file join $root build lef]
+    foreach name [dict keys $sizes] {
+        if {$name ni $placed} {
+            fail "$name of the netlist is not drawn"
+        }
+    }
+
+    set folder [pwd]
+    file delete [file join $folder $cell.gds] [file join $folder $cell.lef]
     select top cell
     box values 0 0 0 0
-    gds write [file join $root build gds $cell.gds]
-    lef write [file join $root build lef $cell]
+    gds write [file join $folder $cell.gds]
+    lef write [file join $folder $cell]
     foreach kind {gds lef} {
-        if {![file exists [file join $root build $kind $cell.$kind]]} {
+        if {![file exists [file join $folder $cell.$kind]]} {
             fail "Magic wrote no $kind file"
         }
     }
