@@ -8,9 +8,7 @@ source [file join $here .. sizing rules.tcl]
 namespace eval glean::crosscheck {
     variable root [file normalize [file join $::here ..]]
     variable cases [file join $::here cases crosscheck]
-    variable decks [file join $root sizing lsdn]
     variable build [file join $root build tests crosscheck]
-    variable cell [file join $root cells glean_lsdn_ss_x1 glean_lsdn_ss_x1.cdl]
     variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     variable figures [dict create]
 
@@ -21,43 +19,75 @@ namespace eval glean::crosscheck {
     variable vddh [dict get $corner vddh]
 }
 
-# netlists from the cell
+# files of each cell
 
-proc glean::crosscheck::devices {} {
-    variable cell
-    set handle [open $cell]
+proc glean::crosscheck::text {path} {
+    set handle [open $path]
     set text [read $handle]
     close $handle
-    return [lmap {line name} [regexp -all -inline -line -nocase {^\s*(M\S+)\s} $text] {string toupper $name}]
+    return $text
 }
 
-proc glean::crosscheck::netlist {drop {extra {}}} {
-    variable cell
-    set text [glean::sizing::form_netlist $cell $drop]
+proc glean::crosscheck::cdl {dir} {
+    variable root
+    set cell [dict get $glean::sizing::designs $dir cell]
+    return [file join $root cells $cell $cell.cdl]
+}
+
+proc glean::crosscheck::published {dir} {
+    variable root
+    return [file join $root sizing published ${dir}_published.cdl]
+}
+
+proc glean::crosscheck::deck {dir gate} {
+    variable root
+    return [file join $root sizing $dir $gate.sp]
+}
+
+proc glean::crosscheck::case {dir name} {
+    variable cases
+    return [file join $cases $dir $name.sp]
+}
+
+# netlists from the cell
+
+proc glean::crosscheck::devices {dir} {
+    return [lmap device [glean::sizing::devices [text [cdl $dir]]] {string toupper [lindex $device 0]}]
+}
+
+proc glean::crosscheck::netlist {dir drop {extra {}}} {
+    set path [cdl $dir]
+    set text [glean::sizing::form_netlist $path $drop]
     if {$extra ne ""} {
-        if {![regsub -nocase {\n\.ENDS} $text "\n$extra\n.ENDS" text]} { error "$cell: no .ENDS to add '$extra' before" }
+        if {![regsub -nocase {\n\.ENDS} $text "\n$extra\n.ENDS" text]} { error "$path: no .ENDS to add '$extra' before" }
     }
     return $text
 }
 
-proc glean::crosscheck::part {keep extra} {
-    return [netlist [lmap name [devices] {if {$name in $keep} continue; set name}] $extra]
+proc glean::crosscheck::part {dir keep extra} {
+    return [netlist $dir [lmap name [devices $dir] {if {$name in $keep} continue; set name}] $extra]
 }
 
-# runs at the typ corner
+# edits of a run's deck
 
-proc glean::crosscheck::set_param {folder name value} {
+proc glean::crosscheck::rewrite {folder pattern replacement what} {
     set path [file join $folder deck.sp]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {[regsub -all -line "^(\\.param\\s.*\\m$name=)\\S+" $text "\\1$value" text] != 1} {
-        error "$path: no single .param $name"
-    }
+    set text [text $path]
+    if {[regsub -all -line -nocase $pattern $text $replacement text] != 1} { error "$path: no single $what" }
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
 }
+
+proc glean::crosscheck::set_param {folder name value} {
+    rewrite $folder "^(\\.param\\s.*\\m$name=)\\S+" "\\1$value" ".param $name"
+}
+
+proc glean::crosscheck::set_element {folder name value} {
+    rewrite $folder "^($name\\s+\\S+\\s+\\S+\\s+)\\S+\\s*$" "\\1$value" "element $name"
+}
+
+# runs at the typ corner
 
 proc glean::crosscheck::simulate {runs} {
     variable build
@@ -65,12 +95,12 @@ proc glean::crosscheck::simulate {runs} {
     variable figures
     set folders {}
     foreach run $runs {
-        lassign $run name deck text params
+        lassign $run name deck netlist edits
         if {[dict exists $figures $name]} continue
         set folder [file join $build $name]
         file delete -force $folder
-        glean::sizing::prepare $folder $deck $text $corner
-        dict for {param value} $params { set_param $folder $param $value }
+        glean::sizing::prepare $folder $deck $netlist $corner
+        foreach {kind key value} $edits { set_$kind $folder $key $value }
         dict set folders $name $folder
     }
     if {[dict size $folders] == 0} return
@@ -89,26 +119,43 @@ proc glean::crosscheck::figure {run name} {
     return [lindex $values 0]
 }
 
-proc glean::crosscheck::toggle {load} {
-    variable decks
-    return [list toggle_$load [file join $decks toggle.sp] [netlist {}] [list load $load]]
+proc glean::crosscheck::log {run} {
+    variable build
+    return [text [file join $build $run run.log]]
+}
+
+proc glean::crosscheck::toggle {dir load} {
+    switch -- $dir {
+        lsdn { set edits [list param load $load] }
+        lsup { set edits [list element cload $load] }
+        default { error "no load to set in $dir" }
+    }
+    return [list ${dir}_toggle_$load [deck $dir toggle] [netlist $dir {}] $edits]
+}
+
+proc glean::crosscheck::gate_stress {} {
+    return [lmap dir {lsdn} {list ${dir}_gate_stress [deck $dir gate_stress] [netlist $dir {}]}]
 }
 
 # start-up errors by case
 
 proc glean::crosscheck::errors {run} {
-    variable build
-    glean::sizing::read_run [file join $build $run]
-    set handle [open [file join $build $run run.log]]
-    set text [read $handle]
-    close $handle
     set errors [dict create]
     set case {}
-    foreach line [split $text \n] {
+    foreach line [split [log $run] \n] {
         regexp {^case (.*\S)\s*$} $line -> case
-        if {[regexp {^y_error_v = (\S+)} $line -> value]} { dict set errors $case $value }
+        if {[regexp {^y_error_v = (\S+)} $line -> value]} {
+            if {$case eq ""} { error "$run: y_error_v before any case" }
+            dict set errors $case $value
+        }
     }
+    if {[dict size $errors] == 0} { error "$run: no start-up case" }
     return $errors
+}
+
+proc glean::crosscheck::error_of {errors case} {
+    if {![dict exists $errors $case]} { error "no start-up case '$case'" }
+    return [dict get $errors $case]
 }
 
 # comparisons
@@ -125,39 +172,51 @@ proc glean::crosscheck::between {label value low high} {
     return [list [format "%s %.4g outside %.4g to %.4g" $label $value $low $high]]
 }
 
-# gate capacitance from the kit
-
-proc glean::crosscheck::number {text} {
-    if {![regexp -nocase {^([0-9.]+(?:e[+-]?[0-9]+)?)([fpnum]?)$} $text -> mantissa suffix]} {
-        error "'$text' is not a SPICE number"
-    }
-    return [expr {$mantissa * [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} [string tolower $suffix]]}]
+proc glean::crosscheck::near {label value reference band} {
+    if {abs($value - $reference) <= $band} { return {} }
+    return [list [format "%s %.4g against %.4g, apart by more than %.3g" $label $value $reference $band]]
 }
 
-proc glean::crosscheck::area {device} {
-    variable cell
-    set handle [open $cell]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line -nocase "^\\s*$device\\s.*\\sw=(\\S+)\\s+l=(\\S+)" $text -> width length]} {
-        error "$cell: no w and l on $device"
+# these also fail when twice or half the value would pass, so that a band is never a factor of 2 wide.
+proc glean::crosscheck::compare {label value reference tolerance} {
+    set misses [agree $label $value $reference $tolerance]
+    foreach factor {2 0.5} {
+        if {[agree $label [expr {$factor * $value}] $reference $tolerance] eq ""} {
+            lappend misses "$label: $factor times [format %.4g $value] would also pass"
+        }
     }
-    return [expr {[number $width] * [number $length]}]
+    return $misses
+}
+
+proc glean::crosscheck::bound {label value low high} {
+    set misses [between $label $value $low $high]
+    foreach factor {2 0.5} {
+        if {[between $label [expr {$factor * $value}] $low $high] eq ""} {
+            lappend misses "$label: $factor times [format %.4g $value] would also pass"
+        }
+    }
+    return $misses
+}
+
+# gate capacitance from the kit
+
+proc glean::crosscheck::area {dir name} {
+    foreach device [glean::sizing::devices [text [cdl $dir]]] {
+        lassign $device device drain gate source bulk model width length
+        if {[string equal -nocase $device $name]} { return [expr {$width * $length * 1e-12}] }
+    }
+    error "[cdl $dir]: no device $name"
 }
 
 # take toxo and epsroxo from the hv PSP card, scaled by the corner's sg13g2_hv_<kind>_toxo
 proc glean::crosscheck::cox {kind} {
     variable models
     variable corner
-    set handle [open [file join $models sg13g2_moshv_parm.lib]]
-    set card [read $handle]
-    close $handle
+    set card [text [file join $models sg13g2_moshv_parm.lib]]
     set pattern "toxo\\s*=\\s*'(\[0-9.eE+-\]+)\\*sg13g2_hv_${kind}_toxo'\\s+epsroxo\\s*=\\s*(\[0-9.\]+)"
     if {![regexp $pattern $card -> thickness permittivity]} { error "no toxo for hv $kind in the model card" }
 
-    set handle [open [file join $models cornerMOShv.lib]]
-    set text [read $handle]
-    close $handle
+    set text [text [file join $models cornerMOShv.lib]]
     set section "mos_[dict get $corner process]"
     if {![regexp -nocase -line -indices "^\\.lib\\s+$section\\s*$" $text span]} { error "no section $section" }
     set begin [lindex $span 1]
@@ -167,14 +226,39 @@ proc glean::crosscheck::cox {kind} {
     return [expr {$permittivity * 8.854e-12 / ($thickness * $scale)}]
 }
 
-test crosscheck-1.1 {delay of both edges matches one falling and one rising edge} -body {
-    glean::crosscheck::simulate [list [glean::crosscheck::toggle 10f] \
-        [list edges [file join $glean::crosscheck::cases edges.sp] [glean::crosscheck::netlist {}]]]
+# comparison helpers
+
+test crosscheck-0.1 {values just inside and just past the relative band} -body {
+    list [glean::crosscheck::agree x 1.149 1 0.15] [llength [glean::crosscheck::agree x 1.151 1 0.15]] \
+        [glean::crosscheck::agree x 0.851 1 0.15] [llength [glean::crosscheck::agree x 0.849 1 0.15]]
+} -result {{} 1 {} 1}
+
+test crosscheck-0.2 {values just past either end of a range fail} -body {
+    list [glean::crosscheck::between x 1 1 1.65] [glean::crosscheck::between x 1.65 1 1.65] \
+        [llength [glean::crosscheck::between x 0.999 1 1.65]] [llength [glean::crosscheck::between x 1.651 1 1.65]]
+} -result {{} {} 1 1}
+
+test crosscheck-0.3 {a band wide enough to pass twice or half the value fails} -body {
+    list [glean::crosscheck::compare x 1 1 0.3] [llength [glean::crosscheck::compare x 1 1 0.5]] \
+        [llength [glean::crosscheck::compare x 1 1 1.0]] [glean::crosscheck::bound x 1.2 1.2 1.65] \
+        [llength [glean::crosscheck::bound x 1 0.4 1.65]] [llength [glean::crosscheck::bound x 0.6 0.5 1.65]]
+} -result {{} 1 2 {} 1 1}
+
+test crosscheck-0.4 {an absolute band just past its edge fails} -body {
+    list [glean::crosscheck::near x 1.2009 1.2 0.001] [llength [glean::crosscheck::near x 1.2011 1.2 0.001]] \
+        [llength [glean::crosscheck::near x 1.1989 1.2 0.001]]
+} -result {{} 1 1}
+
+# down-shifter
+
+test crosscheck-1.1 {down-shifter delay of both edges matches one falling and one rising edge} -body {
+    glean::crosscheck::simulate [list [glean::crosscheck::toggle lsdn 10f] \
+        [list lsdn_edges [glean::crosscheck::case lsdn edges] [glean::crosscheck::netlist lsdn {}]]]
     set misses {}
     foreach edge {rise fall} {
-        set reported($edge) [glean::crosscheck::figure toggle_10f delay_${edge}_ns]
-        set single($edge) [glean::crosscheck::figure edges delay_${edge}_ns]
-        lappend misses {*}[glean::crosscheck::agree delay_${edge}_ns $reported($edge) $single($edge) 0.15]
+        set reported($edge) [glean::crosscheck::figure lsdn_toggle_10f delay_${edge}_ns]
+        set single($edge) [glean::crosscheck::figure lsdn_edges delay_${edge}_ns]
+        lappend misses {*}[glean::crosscheck::compare delay_${edge}_ns $reported($edge) $single($edge) 0.15]
     }
     if {[glean::crosscheck::agree delay_rise_ns $reported(rise) $reported(fall) 0.15] eq ""} {
         lappend misses "rise and fall are within 15 % of each other, so a swap would pass"
@@ -182,108 +266,103 @@ test crosscheck-1.1 {delay of both edges matches one falling and one rising edge
     set misses
 } -result {}
 
-test crosscheck-1.2 {a rise taken as a fall fails the delay comparison} -body {
-    glean::crosscheck::simulate [list [glean::crosscheck::toggle 10f] \
-        [list edges [file join $glean::crosscheck::cases edges.sp] [glean::crosscheck::netlist {}]]]
+test crosscheck-1.2 {down-shifter: a rise taken as a fall fails the delay comparison} -body {
+    glean::crosscheck::simulate [list [glean::crosscheck::toggle lsdn 10f] \
+        [list lsdn_edges [glean::crosscheck::case lsdn edges] [glean::crosscheck::netlist lsdn {}]]]
     llength [concat \
-        [glean::crosscheck::agree delay_rise_ns [glean::crosscheck::figure toggle_10f delay_rise_ns] \
-            [glean::crosscheck::figure edges delay_fall_ns] 0.15] \
-        [glean::crosscheck::agree delay_fall_ns [glean::crosscheck::figure toggle_10f delay_fall_ns] \
-            [glean::crosscheck::figure edges delay_rise_ns] 0.15]]
+        [glean::crosscheck::agree delay_rise_ns [glean::crosscheck::figure lsdn_toggle_10f delay_rise_ns] \
+            [glean::crosscheck::figure lsdn_edges delay_fall_ns] 0.15] \
+        [glean::crosscheck::agree delay_fall_ns [glean::crosscheck::figure lsdn_toggle_10f delay_fall_ns] \
+            [glean::crosscheck::figure lsdn_edges delay_rise_ns] 0.15]]
 } -result 2
 
-test crosscheck-2.1 {another 10 fF of load draws C VDD^2 more from VDD} -body {
-    glean::crosscheck::simulate [list [glean::crosscheck::toggle 10f] [glean::crosscheck::toggle 20f]]
+test crosscheck-2.1 {down-shifter: another 10 fF of load draws C VDD^2 more from VDD} -body {
+    glean::crosscheck::simulate [list [glean::crosscheck::toggle lsdn 10f] [glean::crosscheck::toggle lsdn 20f]]
     set expected [expr {10e-15 * $glean::crosscheck::vdd ** 2 * 1e15}]
     set misses {}
     foreach name {energy_vdd_fj energy_total_fj} {
-        set step [expr {[glean::crosscheck::figure toggle_20f $name] - [glean::crosscheck::figure toggle_10f $name]}]
-        lappend misses {*}[glean::crosscheck::agree "step of $name" $step $expected 0.25]
+        set step [expr {[glean::crosscheck::figure lsdn_toggle_20f $name] - [glean::crosscheck::figure lsdn_toggle_10f $name]}]
+        lappend misses {*}[glean::crosscheck::compare "step of $name" $step $expected 0.25]
     }
     set misses
 } -result {}
 
-test crosscheck-2.2 {a load twice the deck's fails the energy comparison} -body {
-    glean::crosscheck::simulate [list [glean::crosscheck::toggle 10f] [glean::crosscheck::toggle 20f]]
-    set step [expr {[glean::crosscheck::figure toggle_20f energy_vdd_fj] - [glean::crosscheck::figure toggle_10f energy_vdd_fj]}]
+test crosscheck-2.2 {down-shifter: a load twice the deck's fails the energy comparison} -body {
+    glean::crosscheck::simulate [list [glean::crosscheck::toggle lsdn 10f] [glean::crosscheck::toggle lsdn 20f]]
+    set step [expr {[glean::crosscheck::figure lsdn_toggle_20f energy_vdd_fj] - [glean::crosscheck::figure lsdn_toggle_10f energy_vdd_fj]}]
     llength [glean::crosscheck::agree "step of energy_vdd_fj" $step [expr {20e-15 * $glean::crosscheck::vdd ** 2 * 1e15}] 0.25]
 } -result 1
 
 # the hand figure counts only the gate charge drawn from A, so the deck's figure lies above it
-test crosscheck-3 {energy from A lies between the gate charge on A and CTRL and twice that} -body {
-    glean::crosscheck::simulate [list [glean::crosscheck::toggle 10f] \
-        [list ctrl_swing [file join $glean::crosscheck::cases ctrl_swing.sp] [glean::crosscheck::netlist {}]]]
-    set swing [glean::crosscheck::figure ctrl_swing ctrl_swing_v]
+test crosscheck-3 {down-shifter energy from A lies between the gate charge on A and CTRL and twice that} -body {
+    glean::crosscheck::simulate [list [glean::crosscheck::toggle lsdn 10f] \
+        [list lsdn_ctrl_swing [glean::crosscheck::case lsdn ctrl_swing] [glean::crosscheck::netlist lsdn {}]]]
+    set swing [glean::crosscheck::figure lsdn_ctrl_swing ctrl_swing_v]
     set rail $glean::crosscheck::vddh
     set cn [glean::crosscheck::cox nmos]
     set cp [glean::crosscheck::cox pmos]
-    set ctrl_load [expr {$cn * ([glean::crosscheck::area MC] + [glean::crosscheck::area MN1])}]
-    set a_load [expr {$cn * [glean::crosscheck::area MN2] + $cp * [glean::crosscheck::area MP6]}]
+    set ctrl_load [expr {$cn * ([glean::crosscheck::area lsdn MC] + [glean::crosscheck::area lsdn MN1])}]
+    set a_load [expr {$cn * [glean::crosscheck::area lsdn MN2] + $cp * [glean::crosscheck::area lsdn MP6]}]
     set hand [expr {($ctrl_load * $swing + $a_load * $rail) * $rail * 1e15}]
-    glean::crosscheck::between energy_a_fj [glean::crosscheck::figure toggle_10f energy_a_fj] $hand [expr {2 * $hand}]
+    glean::crosscheck::between energy_a_fj [glean::crosscheck::figure lsdn_toggle_10f energy_a_fj] $hand [expr {2 * $hand}]
 } -result {}
 
-test crosscheck-4 {CTRL charge time matches MP1 alone charging CTRL} -body {
-    set alone [glean::crosscheck::part {MP1 MC MN1} "VOUTB OUTB VSS 0"]
+test crosscheck-4 {down-shifter CTRL charge time matches MP1 alone charging CTRL} -body {
+    set alone [glean::crosscheck::part lsdn {MP1 MC MN1} "VOUTB OUTB VSS 0"]
     glean::crosscheck::simulate [list \
-        [list ctrl_charge [file join $glean::crosscheck::decks ctrl_charge.sp] [glean::crosscheck::netlist {}]] \
-        [list ctrl_alone [file join $glean::crosscheck::cases ctrl_alone.sp] $alone]]
-    glean::crosscheck::agree ctrl_80_ns [glean::crosscheck::figure ctrl_charge ctrl_80_ns] \
-        [glean::crosscheck::figure ctrl_alone ctrl_80_ns] 0.30
+        [list lsdn_ctrl_charge [glean::crosscheck::deck lsdn ctrl_charge] [glean::crosscheck::netlist lsdn {}]] \
+        [list lsdn_ctrl_alone [glean::crosscheck::case lsdn ctrl_alone] $alone]]
+    glean::crosscheck::compare ctrl_80_ns [glean::crosscheck::figure lsdn_ctrl_charge ctrl_80_ns] \
+        [glean::crosscheck::figure lsdn_ctrl_alone ctrl_80_ns] 0.30
 } -result {}
 
-test crosscheck-5 {X at the end of the low phase matches X at DC with CTRL held} -body {
+test crosscheck-5 {down-shifter X at the end of the low phase matches X at DC with CTRL held} -body {
     glean::crosscheck::simulate [list \
-        [list x_floor [file join $glean::crosscheck::decks x_floor.sp] [glean::crosscheck::netlist {}]]]
-    set ctrl [glean::crosscheck::figure x_floor ctrl_at_fall_v]
+        [list lsdn_x_floor [glean::crosscheck::deck lsdn x_floor] [glean::crosscheck::netlist lsdn {}]]]
+    set ctrl [glean::crosscheck::figure lsdn_x_floor ctrl_at_fall_v]
     glean::crosscheck::simulate [list \
-        [list x_hold [file join $glean::crosscheck::cases x_hold.sp] [glean::crosscheck::netlist {} "VHOLD CTRL VSS $ctrl"]]]
-    set misses {}
-    if {abs([glean::crosscheck::figure x_hold ctrl_dc_v] - $ctrl) > 1e-3} { lappend misses "CTRL is not held" }
-    set x_end [glean::crosscheck::figure x_floor x_end_v]
-    set x_dc [glean::crosscheck::figure x_hold x_dc_v]
-    if {abs($x_end - $x_dc) > 0.010} {
-        lappend misses [format "x_end_v %.4g against %.4g at DC, apart by more than 10 mV" $x_end $x_dc]
-    }
-    set misses
+        [list lsdn_x_hold [glean::crosscheck::case lsdn x_hold] [glean::crosscheck::netlist lsdn {} "VHOLD CTRL VSS $ctrl"]]]
+    set misses [glean::crosscheck::near ctrl_dc_v [glean::crosscheck::figure lsdn_x_hold ctrl_dc_v] $ctrl 1e-3]
+    lappend misses {*}[glean::crosscheck::near x_end_v [glean::crosscheck::figure lsdn_x_floor x_end_v] \
+        [glean::crosscheck::figure lsdn_x_hold x_dc_v] 0.010]
 } -result {}
 
-test crosscheck-6 {stress figures match a thin inverter at VDD and the worst reported junction} -body {
-    glean::crosscheck::simulate [list \
-        [list gate_stress [file join $glean::crosscheck::decks gate_stress.sp] [glean::crosscheck::netlist {}]]]
+test crosscheck-6 {down-shifter stress figures match a thin inverter at VDD and the worst reported junction} -body {
+    glean::crosscheck::simulate [glean::crosscheck::gate_stress]
     set vdd $glean::crosscheck::vdd
-    set misses [glean::crosscheck::between thin_oxide_v [glean::crosscheck::figure gate_stress thin_oxide_v] $vdd [expr {1.1 * $vdd}]]
+    set run lsdn_gate_stress
+    set misses [glean::crosscheck::near thin_oxide_held_v [glean::crosscheck::figure $run thin_oxide_held_v] $vdd 1e-3]
+    lappend misses {*}[glean::crosscheck::bound thin_oxide_peak_v [glean::crosscheck::figure $run thin_oxide_peak_v] $vdd 1.65]
 
     set biases [list \
-        [expr {-[glean::crosscheck::figure gate_stress outb_min_v]}] \
-        [expr {-[glean::crosscheck::figure gate_stress x_min_v]}] \
-        [expr {-[glean::crosscheck::figure gate_stress y_min_v]}] \
-        [expr {[glean::crosscheck::figure gate_stress x_max_v] - $vdd}] \
-        [expr {[glean::crosscheck::figure gate_stress y_max_v] - $vdd}] \
-        [glean::crosscheck::figure gate_stress mp1_source_forward_v] \
-        [glean::crosscheck::figure gate_stress mp1_drain_forward_v]]
-    set worst [glean::sizing::worst $biases max]
-    set forward [glean::crosscheck::figure gate_stress junction_forward_v]
-    if {abs($forward - $worst) > 1e-4} {
-        lappend misses [format "junction_forward_v %.4g is not the largest reported bias %.4g" $forward $worst]
-    }
+        [expr {-[glean::crosscheck::figure $run outb_min_v]}] \
+        [expr {-[glean::crosscheck::figure $run x_min_v]}] \
+        [expr {-[glean::crosscheck::figure $run y_min_v]}] \
+        [expr {[glean::crosscheck::figure $run x_max_v] - $vdd}] \
+        [expr {[glean::crosscheck::figure $run y_max_v] - $vdd}] \
+        [glean::crosscheck::figure $run mp1_source_forward_v] \
+        [glean::crosscheck::figure $run mp1_drain_forward_v]]
+    set forward [glean::crosscheck::figure $run junction_forward_v]
+    lappend misses {*}[glean::crosscheck::near "junction_forward_v against the largest reported bias" \
+        $forward [glean::sizing::worst $biases max] 1e-4]
     lappend misses {*}[glean::crosscheck::between junction_forward_v $forward 0 0.3]
 } -result {}
 
-test crosscheck-7 {a stuck output sits on its rail and the keeper clears it} -body {
+test crosscheck-7 {down-shifter: a stuck output sits on its rail and the keeper clears it} -body {
     set keeper [dict get $glean::sizing::designs lsdn keeper]
     glean::crosscheck::simulate [list \
-        [list startup_library [file join $glean::crosscheck::decks startup.sp] [glean::crosscheck::netlist {}]] \
-        [list startup_no_keeper [file join $glean::crosscheck::decks startup.sp] [glean::crosscheck::netlist $keeper]]]
+        [list lsdn_startup_library [glean::crosscheck::deck lsdn startup] [glean::crosscheck::netlist lsdn {}]] \
+        [list lsdn_startup_no_keeper [glean::crosscheck::deck lsdn startup] [glean::crosscheck::netlist lsdn $keeper]]]
     set vdd $glean::crosscheck::vdd
-    set stuck [glean::crosscheck::errors startup_no_keeper]
-    set kept [glean::crosscheck::errors startup_library]
+    set stuck [glean::crosscheck::errors lsdn_startup_no_keeper]
+    set kept [glean::crosscheck::errors lsdn_startup_library]
     set misses {}
     foreach case {"vdd_first ctrl low a low" "vdd_first ctrl high a low"} {
-        lappend misses {*}[glean::crosscheck::agree "no_keeper $case y_error_v" [dict get $stuck $case] $vdd 0.02]
-        lappend misses {*}[glean::crosscheck::between "library $case y_error_v" [dict get $kept $case] 0 [expr {0.1 * $vdd}]]
+        lappend misses {*}[glean::crosscheck::compare "no_keeper $case y_error_v" [glean::crosscheck::error_of $stuck $case] $vdd 0.02]
+        lappend misses {*}[glean::crosscheck::between "library $case y_error_v" [glean::crosscheck::error_of $kept $case] 0 [expr {0.1 * $vdd}]]
     }
     set misses
 } -result {}
+
 
 cleanupTests

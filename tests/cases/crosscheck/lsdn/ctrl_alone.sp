@@ -15,6 +15,7 @@ Xdut a 0 vdd vddh 0 dut
 
 .control
 set num_threads=1
+stop after 30000
 tran 0.5p 6n 0 2p
 
 let target = 0.8*v(vddh)[0]

@@ -15,6 +15,7 @@ Cload y 0 10f
 
 .control
 set num_threads=1
+stop after 45000
 tran 1p 22n 0 5p
 
 meas tran ctrl_top max v(xdut.x1.ctrl) from=17n to=22n

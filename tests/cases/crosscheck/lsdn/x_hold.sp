@@ -11,6 +11,7 @@ Cload y 0 10f
 
 .control
 set num_threads=1
+stop after 10
 op
 let x_dc = v(xdut.x1.x)
 let ctrl_dc = v(xdut.x1.ctrl)

@@ -14,6 +14,7 @@ Cload y 0 10f
 
 .control
 set num_threads=1
+stop after 40000
 tran 0.5p 8n 0 2p
 let half_a = v(vddh)[0]/2
 let half_y = v(vdd)[0]/2
