@@ -293,19 +293,34 @@ test crosscheck-2.2 {down-shifter: a load twice the deck's fails the energy comp
     llength [glean::crosscheck::agree "step of energy_vdd_fj" $step [expr {20e-15 * $glean::crosscheck::vdd ** 2 * 1e15}] 0.25]
 } -result 1
 
-# the hand figure counts only the gate charge drawn from A, so the deck's figure lies above it
-test crosscheck-3 {down-shifter energy from A lies between the gate charge on A and CTRL and twice that} -body {
+# the driver of A charges the oxide of MN2 and MP6 over A's swing, MC's over CTRL's swing, and
+# the channels of MN1 and MN5 over N1's swing. Overlap, junctions and the current that MN3 takes
+# while X is pulled both ways are left out.
+proc glean::crosscheck::energy_a_hand {} {
+    variable vddh
+    set cn [cox nmos]
+    set cp [cox pmos]
+    set a_load [expr {$cn * [area lsdn MN2] + $cp * [area lsdn MP6]}]
+    set ctrl_load [expr {$cn * [area lsdn MC]}]
+    set n1_load [expr {$cn * ([area lsdn MN1] + [area lsdn MN5])}]
+    set swing [figure lsdn_ctrl_swing ctrl_swing_v]
+    set n1_swing [figure lsdn_ctrl_swing n1_swing_v]
+    return [expr {($a_load * $vddh + $ctrl_load * $swing + $n1_load * $n1_swing) * $vddh * 1e15}]
+}
+
+test crosscheck-3.1 {down-shifter energy from A matches the charge on the gates and nodes that A drives} -body {
     glean::crosscheck::simulate [list [glean::crosscheck::toggle lsdn 10f] \
         [list lsdn_ctrl_swing [glean::crosscheck::case lsdn ctrl_swing] [glean::crosscheck::netlist lsdn {}]]]
-    set swing [glean::crosscheck::figure lsdn_ctrl_swing ctrl_swing_v]
-    set rail $glean::crosscheck::vddh
-    set cn [glean::crosscheck::cox nmos]
-    set cp [glean::crosscheck::cox pmos]
-    set ctrl_load [expr {$cn * ([glean::crosscheck::area lsdn MC] + [glean::crosscheck::area lsdn MN1])}]
-    set a_load [expr {$cn * [glean::crosscheck::area lsdn MN2] + $cp * [glean::crosscheck::area lsdn MP6]}]
-    set hand [expr {($ctrl_load * $swing + $a_load * $rail) * $rail * 1e15}]
-    glean::crosscheck::between energy_a_fj [glean::crosscheck::figure lsdn_toggle_10f energy_a_fj] $hand [expr {2 * $hand}]
+    glean::crosscheck::compare energy_a_fj [glean::crosscheck::figure lsdn_toggle_10f energy_a_fj] \
+        [glean::crosscheck::energy_a_hand] 0.20
 } -result {}
+
+test crosscheck-3.2 {down-shifter: energy from A over two periods fails the comparison} -body {
+    glean::crosscheck::simulate [list [glean::crosscheck::toggle lsdn 10f] \
+        [list lsdn_ctrl_swing [glean::crosscheck::case lsdn ctrl_swing] [glean::crosscheck::netlist lsdn {}]]]
+    llength [glean::crosscheck::agree energy_a_fj [expr {2 * [glean::crosscheck::figure lsdn_toggle_10f energy_a_fj]}] \
+        [glean::crosscheck::energy_a_hand] 0.20]
+} -result 1
 
 test crosscheck-4 {down-shifter CTRL charge time matches MP1 alone charging CTRL} -body {
     set alone [glean::crosscheck::part lsdn {MP1 MC MN1} "VOUTB OUTB VSS 0"]
@@ -316,15 +331,19 @@ test crosscheck-4 {down-shifter CTRL charge time matches MP1 alone charging CTRL
         [glean::crosscheck::figure lsdn_ctrl_alone ctrl_80_ns] 0.30
 } -result {}
 
+# X's floor in the cell is near 0.1 uV, below ngspice's vntol of 1 uV, and moves by a factor of 3
+# with the solver's tolerances. Both runs therefore feed X 1 uA from VDD, which lifts it to millivolts.
 test crosscheck-5 {down-shifter X at the end of the low phase matches X at DC with CTRL held} -body {
+    set feed "IFEED VDD X 1u"
     glean::crosscheck::simulate [list \
-        [list lsdn_x_floor [glean::crosscheck::deck lsdn x_floor] [glean::crosscheck::netlist lsdn {}]]]
-    set ctrl [glean::crosscheck::figure lsdn_x_floor ctrl_at_fall_v]
+        [list lsdn_x_floor_fed [glean::crosscheck::deck lsdn x_floor] [glean::crosscheck::netlist lsdn {} $feed]]]
+    set ctrl [glean::crosscheck::figure lsdn_x_floor_fed ctrl_at_fall_v]
     glean::crosscheck::simulate [list \
-        [list lsdn_x_hold [glean::crosscheck::case lsdn x_hold] [glean::crosscheck::netlist lsdn {} "VHOLD CTRL VSS $ctrl"]]]
+        [list lsdn_x_hold [glean::crosscheck::case lsdn x_hold] [glean::crosscheck::netlist lsdn {} "$feed\nVHOLD CTRL VSS $ctrl"]]]
     set misses [glean::crosscheck::near ctrl_dc_v [glean::crosscheck::figure lsdn_x_hold ctrl_dc_v] $ctrl 1e-3]
-    lappend misses {*}[glean::crosscheck::near x_end_v [glean::crosscheck::figure lsdn_x_floor x_end_v] \
-        [glean::crosscheck::figure lsdn_x_hold x_dc_v] 0.010]
+    set x_end [glean::crosscheck::figure lsdn_x_floor_fed x_end_v]
+    lappend misses {*}[glean::crosscheck::between x_end_v $x_end 1e-3 0.1]
+    lappend misses {*}[glean::crosscheck::compare x_end_v $x_end [glean::crosscheck::figure lsdn_x_hold x_dc_v] 0.25]
 } -result {}
 
 test crosscheck-6 {down-shifter stress figures match a thin inverter at VDD and the worst reported junction} -body {

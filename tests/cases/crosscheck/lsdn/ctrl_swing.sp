@@ -1,4 +1,4 @@
-glean_lsdn_ss_x1 CTRL swing over one cycle at 200 MHz
+glean_lsdn_ss_x1 CTRL and N1 swing over one cycle at 200 MHz
 .include corner.inc
 .include dut.cir
 
@@ -20,10 +20,14 @@ tran 1p 22n 0 5p
 
 meas tran ctrl_top max v(xdut.x1.ctrl) from=17n to=22n
 meas tran ctrl_bottom min v(xdut.x1.ctrl) from=17n to=22n
-let swing = ctrl_top - ctrl_bottom
+meas tran n1_top max v(xdut.x1.n1) from=17n to=22n
+meas tran n1_bottom min v(xdut.x1.n1) from=17n to=22n
+let ctrl_swing = ctrl_top - ctrl_bottom
+let n1_swing = n1_top - n1_bottom
 echo "ctrl_max_v = $&ctrl_top"
 echo "ctrl_min_v = $&ctrl_bottom"
-echo "ctrl_swing_v = $&swing"
+echo "ctrl_swing_v = $&ctrl_swing"
+echo "n1_swing_v = $&n1_swing"
 quit
 .endc
 .end

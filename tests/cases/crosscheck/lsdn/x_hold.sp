@@ -2,7 +2,8 @@ glean_lsdn_ss_x1 X at DC with A low and CTRL held
 .include corner.inc
 .include dut.cir
 
-* dut.cir holds CTRL with a source at the level that x_floor.sp printed when A fell
+* dut.cir holds CTRL at the level that the x_floor gate printed when A fell, and feeds X
+* the same current as the gate's run
 Vvdd vdd 0 {vdd}
 Vvddh vddh 0 {vddh}
 Va a 0 0
