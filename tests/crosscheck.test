@@ -133,8 +133,19 @@ proc glean::crosscheck::toggle {dir load} {
     return [list ${dir}_toggle_$load [deck $dir toggle] [netlist $dir {}] $edits]
 }
 
+# both stress checks ask for both cells' runs, so that the two long runs share the pool
 proc glean::crosscheck::gate_stress {} {
-    return [lmap dir {lsdn} {list ${dir}_gate_stress [deck $dir gate_stress] [netlist $dir {}]}]
+    return [lmap dir {lsdn lsup} {list ${dir}_gate_stress [deck $dir gate_stress] [netlist $dir {}]}]
+}
+
+# trigger and target measures
+
+proc glean::crosscheck::probe {run name} {
+    set lines [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s+targ=" [log $run]]
+    if {[llength $lines] != 2} { error "$run printed no single $name" }
+    set value [lindex $lines 1]
+    if {![string is double -strict $value]} { error "$run: $name is not a number: $value" }
+    return $value
 }
 
 # start-up errors by case
@@ -379,6 +390,147 @@ test crosscheck-7 {down-shifter: a stuck output sits on its rail and the keeper 
     foreach case {"vdd_first ctrl low a low" "vdd_first ctrl high a low"} {
         lappend misses {*}[glean::crosscheck::compare "no_keeper $case y_error_v" [glean::crosscheck::error_of $stuck $case] $vdd 0.02]
         lappend misses {*}[glean::crosscheck::between "library $case y_error_v" [glean::crosscheck::error_of $kept $case] 0 [expr {0.1 * $vdd}]]
+    }
+    set misses
+} -result {}
+
+# up-shifter
+
+proc glean::crosscheck::edges {dir} {
+    return [list ${dir}_edges [case $dir edges] [netlist $dir {}]]
+}
+
+test crosscheck-11.1 {up-shifter delay of both edges matches one falling and one rising edge} -body {
+    glean::crosscheck::simulate [list [glean::crosscheck::toggle lsup 10f] [glean::crosscheck::edges lsup]]
+    set misses {}
+    foreach edge {rise fall} {
+        set reported($edge) [glean::crosscheck::figure lsup_toggle_10f delay_${edge}_ns]
+        set single($edge) [glean::crosscheck::figure lsup_edges delay_${edge}_ns]
+        lappend misses {*}[glean::crosscheck::compare delay_${edge}_ns $reported($edge) $single($edge) 0.15]
+    }
+    if {[glean::crosscheck::agree delay_rise_ns $reported(rise) $reported(fall) 0.15] eq ""} {
+        lappend misses "rise and fall are within 15 % of each other, so a swap would pass"
+    }
+    set misses
+} -result {}
+
+test crosscheck-11.2 {up-shifter: a rise taken as a fall fails the delay comparison} -body {
+    glean::crosscheck::simulate [list [glean::crosscheck::toggle lsup 10f] [glean::crosscheck::edges lsup]]
+    llength [concat \
+        [glean::crosscheck::agree delay_rise_ns [glean::crosscheck::figure lsup_toggle_10f delay_rise_ns] \
+            [glean::crosscheck::figure lsup_edges delay_fall_ns] 0.15] \
+        [glean::crosscheck::agree delay_fall_ns [glean::crosscheck::figure lsup_toggle_10f delay_fall_ns] \
+            [glean::crosscheck::figure lsup_edges delay_rise_ns] 0.15]]
+} -result 2
+
+test crosscheck-12.1 {up-shifter: another 10 fF of load draws C VDDH^2 more from VDDH} -body {
+    glean::crosscheck::simulate [list [glean::crosscheck::toggle lsup 10f] [glean::crosscheck::toggle lsup 20f]]
+    set expected [expr {10e-15 * $glean::crosscheck::vddh ** 2 * 1e15}]
+    set misses {}
+    foreach name {energy_vddh_fj energy_total_fj} {
+        set step [expr {[glean::crosscheck::figure lsup_toggle_20f $name] - [glean::crosscheck::figure lsup_toggle_10f $name]}]
+        lappend misses {*}[glean::crosscheck::compare "step of $name" $step $expected 0.25]
+    }
+    set misses
+} -result {}
+
+test crosscheck-12.2 {up-shifter: the load step taken from VDD fails the energy comparison} -body {
+    glean::crosscheck::simulate [list [glean::crosscheck::toggle lsup 10f] [glean::crosscheck::toggle lsup 20f]]
+    set step [expr {[glean::crosscheck::figure lsup_toggle_20f energy_vddh_fj] - [glean::crosscheck::figure lsup_toggle_10f energy_vddh_fj]}]
+    llength [concat \
+        [glean::crosscheck::agree "step of energy_vddh_fj" $step [expr {10e-15 * $glean::crosscheck::vdd ** 2 * 1e15}] 0.25] \
+        [glean::crosscheck::agree "step of energy_vddh_fj" $step [expr {20e-15 * $glean::crosscheck::vddh ** 2 * 1e15}] 0.25]]
+} -result 2
+
+# MP1 turns on only as OUTB falls, so OUTB keeps the devices that move it. X is held low, which
+# leaves MP3 on for the whole edge.
+test crosscheck-14 {up-shifter CTRL charge time matches MP1 charging CTRL while MN2 pulls OUTB down} -body {
+    set part [glean::crosscheck::part lsup {MP1 MC MN1 MN2 MP3 MCO} "VX X VSS 0"]
+    glean::crosscheck::simulate [list \
+        [list lsup_ctrl_charge [glean::crosscheck::deck lsup ctrl_charge] [glean::crosscheck::netlist lsup {}]] \
+        [list lsup_ctrl_outb [glean::crosscheck::case lsup ctrl_outb] $part]]
+    glean::crosscheck::compare ctrl_80_ns [glean::crosscheck::figure lsup_ctrl_charge ctrl_80_ns] \
+        [glean::crosscheck::figure lsup_ctrl_outb ctrl_80_ns] 0.25
+} -result {}
+
+# at the end of the low phase MP2 still feeds X while OUTB rises slowly on MCO, and a DC run with
+# OUTB and CTRL held there gives half the X of the transient. The reference is therefore a second run
+# of the same phase, written apart from the deck. X sits a thousand times above vntol.
+test crosscheck-15 {up-shifter X at the end of the low phase matches a second run of that phase} -body {
+    glean::crosscheck::simulate [list \
+        [list lsup_x_floor [glean::crosscheck::deck lsup x_floor] [glean::crosscheck::netlist lsup {}]] \
+        [list lsup_x_fall [glean::crosscheck::case lsup x_fall] [glean::crosscheck::netlist lsup {}]]]
+    set x_end [glean::crosscheck::figure lsup_x_floor x_end_v]
+    set misses [glean::crosscheck::between x_end_v $x_end 1e-3 [expr {0.1 * $glean::crosscheck::vddh}]]
+    lappend misses {*}[glean::crosscheck::compare x_end_v $x_end [glean::crosscheck::figure lsup_x_fall x_end_v] 0.10]
+} -result {}
+
+test crosscheck-16 {up-shifter stress figures match a thin inverter at VDD and the worst reported junction} -body {
+    glean::crosscheck::simulate [glean::crosscheck::gate_stress]
+    set vdd $glean::crosscheck::vdd
+    set run lsup_gate_stress
+    set misses [glean::crosscheck::near thin_oxide_held_v [glean::crosscheck::figure $run thin_oxide_held_v] $vdd 1e-3]
+    lappend misses {*}[glean::crosscheck::bound thin_oxide_peak_v [glean::crosscheck::figure $run thin_oxide_peak_v] $vdd 1.65]
+
+    set biases [list \
+        [expr {-[glean::crosscheck::figure $run outb_min_v]}] \
+        [expr {-[glean::crosscheck::figure $run x_min_v]}] \
+        [expr {-[glean::crosscheck::figure $run n1_min_v]}] \
+        [glean::crosscheck::figure $run ctrl_over_v] \
+        [glean::crosscheck::figure $run ab_overshoot_v]]
+    set forward [glean::crosscheck::figure $run junction_forward_v]
+    lappend misses {*}[glean::crosscheck::near "junction_forward_v against the largest reported bias" \
+        $forward [glean::sizing::worst $biases max] 1e-4]
+    lappend misses {*}[glean::crosscheck::between junction_forward_v $forward 0 0.3]
+} -result {}
+
+# only the no_keeper form is run, because its twelve cases hold both a stuck output and outputs
+# on the right rail, and each run of this deck takes about five minutes.
+test crosscheck-17 {up-shifter: without the static pull-down, Y stays on VDDH with A held low} -body {
+    set keeper [dict get $glean::sizing::designs lsup keeper]
+    glean::crosscheck::simulate [list \
+        [list lsup_startup_no_keeper [glean::crosscheck::deck lsup startup] [glean::crosscheck::netlist lsup $keeper]]]
+    set vddh $glean::crosscheck::vddh
+    set errors [glean::crosscheck::errors lsup_startup_no_keeper]
+    set stuck {"vddh first a low ctrl zero" "vddh first a low ctrl vs" "vdd first a low ctrl zero"}
+    set misses {}
+    if {[dict size $errors] != 12} { lappend misses "[dict size $errors] cases, not 12" }
+    dict for {case error} $errors {
+        if {$case in $stuck} {
+            lappend misses {*}[glean::crosscheck::compare "$case y_error_v" $error $vddh 0.02]
+        } else {
+            lappend misses {*}[glean::crosscheck::between "$case y_error_v" $error 0 [expr {0.01 * $vddh}]]
+        }
+    }
+    set misses
+} -result {}
+
+test crosscheck-18 {up-shifter input limits match the edges and width that A has, and Y reaches its rails} -body {
+    set probes {}
+    foreach case {limit edge width} {
+        append probes ".meas tran probe_${case}_rise trig v(a_$case) val='0.2*vdd' rise=1 targ v(a_$case) val='0.8*vdd' rise=1\n"
+        append probes ".meas tran probe_${case}_fall trig v(a_$case) val='0.8*vdd' fall=1 targ v(a_$case) val='0.2*vdd' fall=1\n"
+        append probes ".meas tran probe_${case}_width trig v(a_$case) val='0.5*vdd' rise=1 targ v(a_$case) val='0.5*vdd' fall=1\n"
+    }
+    glean::crosscheck::simulate [list \
+        [list lsup_input_limits [glean::crosscheck::deck lsup input_limits] "[glean::crosscheck::netlist lsup {}]$probes"]]
+    set run lsup_input_limits
+    set transition [glean::crosscheck::figure $run max_transition_ns]
+    set width [glean::crosscheck::figure $run min_pulse_width_ns]
+    set misses {}
+    foreach {case stretch narrow} {limit 1 1 edge 1.1 1 width 1 0.9} {
+        foreach edge {rise fall} {
+            lappend misses {*}[glean::crosscheck::compare "$case $edge in ns" \
+                [expr {1e9 * [glean::crosscheck::probe $run probe_${case}_$edge]}] [expr {$stretch * $transition}] 0.02]
+        }
+        lappend misses {*}[glean::crosscheck::compare "$case width in ns" \
+            [expr {1e9 * [glean::crosscheck::probe $run probe_${case}_width]}] [expr {$narrow * $width}] 0.02]
+    }
+
+    set vddh $glean::crosscheck::vddh
+    foreach prefix {y past_edge_y past_width_y} {
+        lappend misses {*}[glean::crosscheck::compare ${prefix}_high_v [glean::crosscheck::figure $run ${prefix}_high_v] $vddh 0.05]
+        lappend misses {*}[glean::crosscheck::near ${prefix}_low_v [glean::crosscheck::figure $run ${prefix}_low_v] 0 0.01]
     }
     set misses
 } -result {}

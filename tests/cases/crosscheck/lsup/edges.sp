@@ -1,0 +1,29 @@
+glean_lsup_ss_x1 one falling and one rising edge of A into 10 fF
+.include corner.inc
+.include dut.cir
+
+* start with A high, so that CTRL has the level it has in a toggling stream when A falls
+.param edge={0.1n/0.6} low=2.5n start=2n
+
+Vvdd vdd 0 {vdd}
+Vvddh vddh 0 {vddh}
+Va a 0 pwl(0 {vdd} {start} {vdd} {start+edge} 0 {start+low} 0 {start+low+edge} {vdd})
+Xdut a y vdd vddh 0 dut
+Cload y 0 10f
+
+.control
+set num_threads=1
+stop after 45000
+tran 0.5p 9n 0 2p
+
+let half_a = v(vdd)[0]/2
+let half_y = v(vddh)[0]/2
+meas tran fall trig v(a) val=half_a fall=1 targ v(y) val=half_y fall=1
+meas tran rise trig v(a) val=half_a rise=1 targ v(y) val=half_y rise=1
+let rise_ns = rise*1e9
+let fall_ns = fall*1e9
+echo "delay_rise_ns = $&rise_ns"
+echo "delay_fall_ns = $&fall_ns"
+quit
+.endc
+.end
