@@ -237,6 +237,105 @@ proc glean::crosscheck::cox {kind} {
     return [expr {$permittivity * 8.854e-12 / ($thickness * $scale)}]
 }
 
+# pairs that gate_stress measures
+
+proc glean::crosscheck::node {name} {
+    switch -regexp -matchvar match -- $name {
+        {^rail$} { return {{} VDD} }
+        {^high_rail$} { return {{} VDDH} }
+        {^(low|high)_([a-z][a-z0-9]*)$} { return [list [lindex $match 1] [string toupper [lindex $match 2]]] }
+    }
+    error "unread node '$name'"
+}
+
+proc glean::crosscheck::pair {token} {
+    if {![regexp {^abs\(([a-z_0-9]+)(?:-([a-z_0-9]+))?\)$} $token -> first second]} {
+        error "unread pair '$token'"
+    }
+    lassign [node $first] instance net
+    if {$second eq ""} {
+        set other {{} VSS}
+    } else {
+        set other [node $second]
+    }
+    lassign $other where across
+    if {$instance ne "" && $where ne "" && $instance ne $where} { error "pair '$token' spans two instances" }
+    if {$instance eq ""} { set instance $where }
+    if {$net eq $across} { error "pair '$token' has one net" }
+    return [list $instance [lsort [list $net $across]]]
+}
+
+# follow the deck's branches on `grep -ci '^ *xNAME ' dut.cir` to find the pairs lists that this
+# netlist gets
+proc glean::crosscheck::pair_lists {deck netlist} {
+    set found [dict create]
+    foreach {line variable device} [regexp -all -inline -line {^\s*set\s+(\w+)\s*=\s*`grep -ci '\^ \*x(\w+) ' dut\.cir`\s*$} $deck] {
+        dict set found $variable [regexp -all -nocase -line "^ *x$device " $netlist]
+    }
+
+    set stack {}
+    set lists {}
+    foreach line [split $deck \n] {
+        set line [string trim $line]
+        if {[regexp {^if\s+(.*)$} $line -> condition]} {
+            set taken {}
+            if {[regexp {^\$(\w+)\s*>\s*0$} $condition -> variable] && [dict exists $found $variable]} {
+                set taken [expr {[dict get $found $variable] > 0}]
+            }
+            lappend stack $taken
+        } elseif {$line eq "else"} {
+            if {[llength $stack] == 0} { error "else outside an if" }
+            set taken [lindex $stack end]
+            if {$taken ne ""} { set taken [expr {!$taken}] }
+            lset stack end $taken
+        } elseif {$line eq "end"} {
+            if {[llength $stack] == 0} { error "end outside a block" }
+            set stack [lrange $stack 0 end-1]
+        } elseif {[regexp {^set\s+pairs\s*=} $line]} {
+            if {![regexp {^set\s+pairs\s*=\s*\(\s(.*)\s\)$} $line -> body]} { error "unread pairs line '$line'" }
+            if {0 ni $stack} { lappend lists [string trim $body] }
+        } elseif {[regexp {^(foreach|while|dowhile|repeat)\M} $line]} {
+            lappend stack {}
+        }
+    }
+    if {[llength $stack] > 0} { error "block left open" }
+    if {[llength $lists] == 0} { error "no pairs list for this netlist" }
+    return $lists
+}
+
+proc glean::crosscheck::measured {deck netlist} {
+    set pairs [dict create low {} high {}]
+    foreach list [pair_lists $deck $netlist] {
+        foreach token $list {
+            lassign [pair $token] instance nets
+            set instances [expr {$instance eq "" ? {low high} : [list $instance]}]
+            foreach instance $instances { dict lappend pairs $instance $nets }
+        }
+    }
+    return $pairs
+}
+
+proc glean::crosscheck::unmeasured {deck netlist cdl} {
+    set pairs [measured $deck $netlist]
+    set misses {}
+    foreach device [glean::sizing::devices $cdl] {
+        lassign $device name drain gate source bulk model
+        if {![string match -nocase sg13_lv_* $model]} continue
+        set nets [lsort -unique [string toupper [list $drain $gate $source $bulk]]]
+        foreach first $nets {
+            foreach second $nets {
+                if {[string compare $first $second] >= 0} continue
+                foreach instance {low high} {
+                    if {[list $first $second] ni [dict get $pairs $instance]} {
+                        lappend misses "$name $first to $second in the $instance instance"
+                    }
+                }
+            }
+        }
+    }
+    return $misses
+}
+
 # comparison helpers
 
 test crosscheck-0.1 {values just inside and just past the relative band} -body {
@@ -535,5 +634,76 @@ test crosscheck-18 {up-shifter input limits match the edges and width that A has
     set misses
 } -result {}
 
+# thin devices under stress
+
+test crosscheck-20 {every pair of nets of every thin device is among the pairs that gate_stress measures} -body {
+    set misses {}
+    foreach dir {lsdn lsup} {
+        set deck [glean::crosscheck::text [glean::crosscheck::deck $dir gate_stress]]
+        foreach path [list [glean::crosscheck::cdl $dir] [glean::crosscheck::published $dir]] {
+            set netlist [glean::sizing::form_netlist $path {}]
+            foreach miss [glean::crosscheck::unmeasured $deck $netlist [glean::crosscheck::text $path]] {
+                lappend misses "[file tail $path]: $miss"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+set stress_deck {
+set library = `grep -ci '^ *xmp7 ' dut.cir`
+foreach run 1 2
+  if $library > 0
+    set pairs = ( abs(low_a-low_ab) abs(low_ab) abs(low_ab-rail) abs(low_a-rail) abs(low_a) abs(high_a-high_ab) abs(high_ab) abs(high_ab-rail) abs(high_a-rail) abs(high_a) )
+  else
+    set pairs = ( abs(low_ctrl) abs(high_ctrl) )
+  end
+  foreach across $pairs
+    if $run = 2
+      let rest = 0
+    end
+  end
+end
+}
+set stress_netlist "XMP7 AB A VDD VDD sg13_lv_pmos w=300n l=130n\n"
+set inverter "MP7 AB A VDD VDD sg13_lv_pmos w=300n l=130n\nMN7 AB A VSS VSS sg13_lv_nmos w=300n l=400n\n"
+
+test crosscheck-20.1 {a thin inverter whose pairs are all measured passes} -body {
+    glean::crosscheck::unmeasured $stress_deck $stress_netlist $inverter
+} -result {}
+
+test crosscheck-20.2 {a pair measured in one instance only is missed in the other} -body {
+    glean::crosscheck::unmeasured [string map {{abs(high_ab-rail) } {}} $stress_deck] $stress_netlist $inverter
+} -result {{MP7 AB to VDD in the high instance}}
+
+test crosscheck-20.3 {the branch is picked by the device that the deck looks for} -body {
+    glean::crosscheck::unmeasured $stress_deck "XMN7 AB A VSS VSS sg13_lv_nmos w=300n l=400n\n" \
+        "MN7 CTRL A VSS VSS sg13_lv_nmos w=300n l=400n\n"
+} -result {{MN7 A to CTRL in the low instance} {MN7 A to CTRL in the high instance} {MN7 A to VSS in the low instance} {MN7 A to VSS in the high instance}}
+
+test crosscheck-20.4 {thick devices are not asked for} -body {
+    glean::crosscheck::unmeasured $stress_deck $stress_netlist "MN2 OUTB A VSS VSS sg13_hv_nmos w=4u l=450n\n"
+} -result {}
+
+test crosscheck-20.5 {a garbled pair fails} -body {
+    glean::crosscheck::unmeasured [string map {abs(low_ab) abs(low_ab*2)} $stress_deck] $stress_netlist $inverter
+} -returnCodes error -result {unread pair 'abs(low_ab*2)'}
+
+test crosscheck-20.6 {a pair across both instances fails} -body {
+    glean::crosscheck::unmeasured [string map {abs(low_ab) abs(low_ab-high_ab)} $stress_deck] $stress_netlist $inverter
+} -returnCodes error -result {pair 'abs(low_ab-high_ab)' spans two instances}
+
+test crosscheck-20.7 {a deck without a pairs list for the netlist fails} -body {
+    glean::crosscheck::unmeasured [regsub -all -line {^\s*set pairs.*$} $stress_deck {}] $stress_netlist $inverter
+} -returnCodes error -result {no pairs list for this netlist}
+
+test crosscheck-20.8 {a pairs line without its brackets fails} -body {
+    glean::crosscheck::unmeasured [string map {"abs(low_ctrl) abs(high_ctrl) )" "abs(low_ctrl) abs(high_ctrl)"} $stress_deck] \
+        "XMN7 AB A VSS VSS sg13_lv_nmos w=300n l=400n\n" $inverter
+} -returnCodes error -match glob -result {unread pairs line *}
+
+test crosscheck-20.9 {a garbled device size fails} -body {
+    glean::crosscheck::unmeasured $stress_deck $stress_netlist "MP7 AB A VDD VDD sg13_lv_pmos w=8oon l=130n\n"
+} -returnCodes error -result {size '8oon' is not a length}
 
 cleanupTests
