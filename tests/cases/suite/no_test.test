@@ -1,0 +1,4 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+cleanupTests
