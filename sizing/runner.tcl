@@ -96,13 +96,22 @@ proc glean::sizing::form_netlist {path drop} {
     set text [read $handle]
     close $handle
 
+    if {[catch {devices $text} message]} { error "$path: $message" }
     lassign [subckt_name $text] name ports
-    if {$ports ne "A Y VDD VDDH VSS"} { error "$path: ports are '$ports', not 'A Y VDD VDDH VSS'" }
+    set interface {A Y VDD VDDH VSS}
+    foreach port $interface {
+        if {$port ni $ports} { error "$path: $name has no port $port" }
+    }
+    foreach port $ports {
+        if {$port ni $interface} { error "$path: port $port of $name is not one of $interface" }
+    }
+    if {[llength [lsort -unique $ports]] != [llength $ports]} { error "$path: $name lists a port twice" }
+
     set body [cdl_to_spice $text $drop]
     foreach device $drop {
         if {![regexp -line -nocase "^\\s*$device\\s" $text]} { error "$path: no device $device to drop" }
     }
-    append body "\n.subckt dut A Y VDD VDDH VSS\nX1 A Y VDD VDDH VSS $name\n.ends\n"
+    append body "\n.subckt dut $interface\nX1 $ports $name\n.ends\n"
     return $body
 }
 

@@ -40,13 +40,37 @@ test netlist-2 {a dropped device is left out} -body {
     glean::sizing::cdl_to_spice "MN2 OUTB A VSS VSS sg13_hv_nmos w=1u l=450n\nMP6 OUTB A VDD VDD sg13_hv_pmos w=1u l=400n" MP6
 } -result "XMN2 OUTB A VSS VSS sg13_hv_nmos w=1u l=450n"
 
-test netlist-3 {a form whose ports differ fails} -setup {
+test netlist-3 {a form without one of the interface ports fails and names it} -setup {
     set path [makeFile ".SUBCKT c Y A VDD VSS\nMN2 Y A VSS VSS sg13_lv_nmos w=1u l=130n\n.ENDS" ports.cdl]
 } -body {
     glean::sizing::form_netlist $path {}
 } -cleanup {
     removeFile ports.cdl
-} -returnCodes error -match glob -result {*not 'A Y VDD VDDH VSS'*}
+} -returnCodes error -match glob -result {*c has no port VDDH}
+
+test netlist-5 {a form with a port outside the interface fails and names it} -setup {
+    set path [makeFile ".SUBCKT c A Y VDD VDDH VSS BULK\nMN2 Y A VSS BULK sg13_lv_nmos w=1u l=130n\n.ENDS" ports.cdl]
+} -body {
+    glean::sizing::form_netlist $path {}
+} -cleanup {
+    removeFile ports.cdl
+} -returnCodes error -match glob -result {*port BULK of c is not one of A Y VDD VDDH VSS}
+
+test netlist-6 {the wrapper calls a cell with its own port order} -setup {
+    set path [makeFile ".SUBCKT c VSS VDD A VDDH Y\nMN2 Y A VSS VSS sg13_lv_nmos w=1u l=130n\n.ENDS" ports.cdl]
+} -body {
+    lrange [split [glean::sizing::form_netlist $path {}] \n] end-3 end-1
+} -cleanup {
+    removeFile ports.cdl
+} -result {{.subckt dut A Y VDD VDDH VSS} {X1 VSS VDD A VDDH Y c} .ends}
+
+test netlist-7 {a garbled size in the CDL fails before any run} -setup {
+    set path [makeFile ".SUBCKT c A Y VDD VDDH VSS\nMN2 Y A VSS VSS sg13_hv_nmos m=1 w=8oon l=450n ng=1\n.ENDS" sizes.cdl]
+} -body {
+    glean::sizing::form_netlist $path {}
+} -cleanup {
+    removeFile sizes.cdl
+} -returnCodes error -match glob -result {*sizes.cdl: size '8oon' is not a length}
 
 test netlist-4 {dropping a device that is not there fails} -setup {
     set path [makeFile ".SUBCKT c A Y VDD VDDH VSS\nMN2 Y A VSS VSS sg13_lv_nmos w=1u l=130n\n.ENDS" drop.cdl]
