@@ -58,12 +58,12 @@ namespace eval glean::sizing {
             forms {library judged published shown}
             judged all
             rules {
-                lsdn {{thin_oxide_v max vdd} {junction_forward_v max 0.3}}
-                lsup {{thin_oxide_v max vdd} {junction_forward_v max 0.3}}
+                lsdn {{thin_oxide_peak_v max 1.65} {thin_oxide_held_v max vdd+0.01} {junction_forward_v max 0.3}}
+                lsup {{thin_oxide_peak_v max 1.65} {thin_oxide_held_v max vdd+0.01} {junction_forward_v max 0.3}}
             }
             shown {
-                lsdn {thin_oxide_v junction_forward_v outb_min_v x_min_v}
-                lsup {thin_oxide_v junction_forward_v outb_min_v}
+                lsdn {thin_oxide_peak_v thin_oxide_held_v junction_forward_v outb_min_v x_min_v}
+                lsup {thin_oxide_peak_v thin_oxide_held_v junction_forward_v outb_min_v}
             }
         }
         toggle {
