@@ -15,6 +15,7 @@ Cload y 0 10f
 
 .control
 set num_threads=1
+stop after 20000
 tran 1p 10n 0 5p
 
 let rail_a = v(vddh)[0]

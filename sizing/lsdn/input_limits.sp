@@ -28,6 +28,7 @@ Cload_width y_width 0 10f
 
 .control
 set num_threads=1
+stop after 25000
 tran 2p 25n 0 10p
 
 let rail_a = v(vddh)[0]

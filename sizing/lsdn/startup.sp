@@ -57,20 +57,20 @@ Cvddh_first_ctrl_high_a_high vddh_first_ctrl_high_a_high_y 0 10f
 
 .control
 set num_threads=1
+stop after 55000
 tran 2p 52n 0 10p
 
 * the second supply is up at 21 ns, so Y is judged from 31 ns
 let rail_y = maximum(v(vdd_first_vdd))
+set samples = ( 32.05n 34.55n 37.05n 39.55n 42.05n 44.55n 47.05n 49.55n )
 
 echo "case vdd_first ctrl low a toggle"
 let error = 0
-let sample = 32.05n
 let expect = 0
-while sample < 51n
-  meas tran level find v(vdd_first_ctrl_low_a_toggle_y) at=$&sample
+foreach sample $samples
+  meas tran level find v(vdd_first_ctrl_low_a_toggle_y) at=$sample
   let miss = abs(level - expect)
   let error = (error + miss + abs(error - miss))/2
-  let sample = sample + 2.5n
   let expect = rail_y - expect
 end
 echo "y_error_v = $&error"
@@ -93,13 +93,11 @@ echo "y_error_v = $&error"
 
 echo "case vdd_first ctrl high a toggle"
 let error = 0
-let sample = 32.05n
 let expect = 0
-while sample < 51n
-  meas tran level find v(vdd_first_ctrl_high_a_toggle_y) at=$&sample
+foreach sample $samples
+  meas tran level find v(vdd_first_ctrl_high_a_toggle_y) at=$sample
   let miss = abs(level - expect)
   let error = (error + miss + abs(error - miss))/2
-  let sample = sample + 2.5n
   let expect = rail_y - expect
 end
 echo "y_error_v = $&error"
@@ -122,13 +120,11 @@ echo "y_error_v = $&error"
 
 echo "case vddh_first ctrl low a toggle"
 let error = 0
-let sample = 32.05n
 let expect = 0
-while sample < 51n
-  meas tran level find v(vddh_first_ctrl_low_a_toggle_y) at=$&sample
+foreach sample $samples
+  meas tran level find v(vddh_first_ctrl_low_a_toggle_y) at=$sample
   let miss = abs(level - expect)
   let error = (error + miss + abs(error - miss))/2
-  let sample = sample + 2.5n
   let expect = rail_y - expect
 end
 echo "y_error_v = $&error"
@@ -151,13 +147,11 @@ echo "y_error_v = $&error"
 
 echo "case vddh_first ctrl high a toggle"
 let error = 0
-let sample = 32.05n
 let expect = 0
-while sample < 51n
-  meas tran level find v(vddh_first_ctrl_high_a_toggle_y) at=$&sample
+foreach sample $samples
+  meas tran level find v(vddh_first_ctrl_high_a_toggle_y) at=$sample
   let miss = abs(level - expect)
   let error = (error + miss + abs(error - miss))/2
-  let sample = sample + 2.5n
   let expect = rail_y - expect
 end
 echo "y_error_v = $&error"

@@ -15,6 +15,7 @@ Cload y 0 {load}
 
 .control
 set num_threads=1
+stop after 65000
 tran 1p 32n 0 5p
 
 * the fourth cycle, away from the starting state

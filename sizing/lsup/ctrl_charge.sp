@@ -16,6 +16,7 @@ cload y 0 10f
 .control
 set num_threads=1
 save v(vdd) v(vddh) v(a) v(y) v(xdut.x1.ctrl) v(xdut.x1.outb) v(xdut.x1.x) @n.xdut.x1.xmp1.nsg13_hv_pmos[ids]
+stop after 40000
 tran 2p 8n
 
 let vdd_level = v(vdd)[0]

@@ -31,6 +31,7 @@ cload_width y_width 0 10f
 .control
 set num_threads=1
 save v(vdd) v(vddh) v(transition) v(width) v(a_limit) v(y_limit) v(a_edge) v(y_edge) v(a_width) v(y_width)
+stop after 80000
 tran 2p 16n
 
 let ahalf = v(vdd)[0]/2

@@ -111,12 +111,16 @@ cvdd_first_toggling_vs y_vdd_first_toggling_vs 0 10f
 
 .control
 set num_threads=1
+stop after 180000
 tran 5p 90n
 
 * y is judged from 10 ns after the later supply is up, before each edge of a when it toggles
 let vddh_level = v(fullh)[0]
 let tfirst = 61n
 let tlast = 89n
+
+* 0.15 ns before each edge of A from 63 ns, the first edge after tfirst, where Y is high
+set samples = ( 62.85n 65.35n 67.85n 70.35n 72.85n 75.35n 77.85n 80.35n 82.85n 85.35n 87.85n )
 
 echo "case vddh first a low ctrl zero"
 meas tran top max v(y_vddh_first_low_zero) from=$&tfirst to=$&tlast
@@ -144,37 +148,27 @@ echo "y_error_v = $&error"
 
 echo "case vddh first a toggling ctrl zero"
 let error = 0
-let tedge = 0.5n + 2*5n
-let expect = 0
-while tedge < tlast
-  let tsample = tedge - 0.15n
-  if tsample > tfirst
-    meas tran level find v(y_vddh_first_toggling_zero) at=$&tsample
-    let miss = abs(level - expect)
-    if miss > error
-      let error = miss
-    end
+let expect = vddh_level
+foreach tsample $samples
+  meas tran level find v(y_vddh_first_toggling_zero) at=$tsample
+  let miss = abs(level - expect)
+  if miss > error
+    let error = miss
   end
   let expect = vddh_level - expect
-  let tedge = tedge + 2.5n
 end
 echo "y_error_v = $&error"
 
 echo "case vddh first a toggling ctrl vs"
 let error = 0
-let tedge = 0.5n + 2*5n
-let expect = 0
-while tedge < tlast
-  let tsample = tedge - 0.15n
-  if tsample > tfirst
-    meas tran level find v(y_vddh_first_toggling_vs) at=$&tsample
-    let miss = abs(level - expect)
-    if miss > error
-      let error = miss
-    end
+let expect = vddh_level
+foreach tsample $samples
+  meas tran level find v(y_vddh_first_toggling_vs) at=$tsample
+  let miss = abs(level - expect)
+  if miss > error
+    let error = miss
   end
   let expect = vddh_level - expect
-  let tedge = tedge + 2.5n
 end
 echo "y_error_v = $&error"
 
@@ -204,37 +198,27 @@ echo "y_error_v = $&error"
 
 echo "case vdd first a toggling ctrl zero"
 let error = 0
-let tedge = 0.5n + 2*5n
-let expect = 0
-while tedge < tlast
-  let tsample = tedge - 0.15n
-  if tsample > tfirst
-    meas tran level find v(y_vdd_first_toggling_zero) at=$&tsample
-    let miss = abs(level - expect)
-    if miss > error
-      let error = miss
-    end
+let expect = vddh_level
+foreach tsample $samples
+  meas tran level find v(y_vdd_first_toggling_zero) at=$tsample
+  let miss = abs(level - expect)
+  if miss > error
+    let error = miss
   end
   let expect = vddh_level - expect
-  let tedge = tedge + 2.5n
 end
 echo "y_error_v = $&error"
 
 echo "case vdd first a toggling ctrl vs"
 let error = 0
-let tedge = 0.5n + 2*5n
-let expect = 0
-while tedge < tlast
-  let tsample = tedge - 0.15n
-  if tsample > tfirst
-    meas tran level find v(y_vdd_first_toggling_vs) at=$&tsample
-    let miss = abs(level - expect)
-    if miss > error
-      let error = miss
-    end
+let expect = vddh_level
+foreach tsample $samples
+  meas tran level find v(y_vdd_first_toggling_vs) at=$tsample
+  let miss = abs(level - expect)
+  if miss > error
+    let error = miss
   end
   let expect = vddh_level - expect
-  let tedge = tedge + 2.5n
 end
 echo "y_error_v = $&error"
 

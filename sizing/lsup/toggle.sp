@@ -13,6 +13,7 @@ cload y 0 10f
 
 .control
 set num_threads=1
+stop after 130000
 tran 2p 26n
 
 * third cycle, after the start-up transient has gone

@@ -16,6 +16,7 @@ cload y 0 10f
 .control
 set num_threads=1
 save v(vdd) v(vddh) v(a) v(y) v(xdut.x1.ctrl) v(xdut.x1.x)
+stop after 50000
 tran 2p 10n
 
 let vdd_level = v(vdd)[0]
