@@ -70,28 +70,49 @@ proc glean::sizing::plan {selection} {
     return $runs
 }
 
+# A run failure fails at every form and corner. Only a measure that found no value, or a figure
+# past its rule, is a miss, and a miss is listed where the form or corner is not judged.
 proc glean::sizing::verdicts {runs outcome} {
     variable gates
     set rows {}
     foreach run $runs {
         dict with run {
             set figures {}
+            set failure {}
+            set misses {}
+            set rules [dict get $gates $gate rules $dir]
             if {[dict get $outcome $folder] ne "ok"} {
-                set misses [list [dict get $outcome $folder]]
-            } elseif {[catch {read_run $folder} figures]} {
-                set misses [list $figures]
-                set figures {}
-            } else {
-                set misses [judge $figures [dict get $gates $gate rules $dir] $corner]
-            }
-            set judged [dict get $gates $gate judged]
-            set status pass
-            if {$misses ne ""} {
-                set status miss
-                if {[dict get $gates $gate forms $form] eq "judged" &&
-                    ($judged eq "all" || [dict get $corner name] in $judged)} {
-                    set status fail
+                set failure [dict get $outcome $folder]
+            } elseif {[catch {read_run $folder} result options]} {
+                if {[dict get $options -errorcode] eq {GLEAN MISS}} {
+                    set misses [list $result]
+                } else {
+                    set failure $result
                 }
+            } else {
+                set figures $result
+                set absent [lmap rule $rules {
+                    if {[dict exists $figures [lindex $rule 0]]} continue
+                    lindex $rule 0
+                }]
+                if {$absent ne ""} {
+                    set failure "[join $absent {, }] never printed"
+                } else {
+                    set misses [judge $figures $rules $corner]
+                }
+            }
+
+            set judged [dict get $gates $gate judged]
+            if {$failure ne ""} {
+                set status fail
+                set misses [list "run failed: $failure"]
+            } elseif {$misses eq ""} {
+                set status pass
+            } elseif {[dict get $gates $gate forms $form] eq "judged" &&
+                      ($judged eq "all" || [dict get $corner name] in $judged)} {
+                set status fail
+            } else {
+                set status miss
             }
             lappend rows [dict create dir $dir gate $gate form $form corner [dict get $corner name] \
                 figures $figures misses $misses status $status]
@@ -200,7 +221,7 @@ proc glean::sizing::main {arguments} {
         if {[dict get $row status] ne "fail"} continue
         incr failed
         set misses [lsort -unique [dict get $row misses]]
-        puts "miss [dict get $row dir] [dict get $row gate] [dict get $row form] [dict get $row corner]: [join $misses {; }]"
+        puts "fail [dict get $row dir] [dict get $row gate] [dict get $row form] [dict get $row corner]: [join $misses {; }]"
     }
     set passed [llength [lsearch -all -index 0 [lmap row $rows {dict get $row status}] pass]]
     puts "[expr {[llength $rows] - $passed - $failed}] listed misses of forms or corners that are not judged"

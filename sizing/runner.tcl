@@ -131,10 +131,14 @@ proc glean::sizing::corner_include {corner} {
 proc glean::sizing::parse_figures {text} {
     set figures [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} { error "figure $name is not a number: $value" }
-            dict lappend figures $name $value
-        }
+        if {![regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=(.*)$} $line -> name rest]} continue
+        set value [string trim $rest]
+
+        # measure results that carry their window, such as "q = 3.5e-14 from= 1.7e-08 to= 2.2e-08", are not figures
+        if {[regexp {^\S+(\s+[a-z]+=\s*\S+)+$} $value]} continue
+
+        if {![string is double -strict $value]} { error "figure $name is not a number: '$value'" }
+        dict lappend figures $name $value
     }
     return $figures
 }
@@ -182,13 +186,140 @@ proc glean::sizing::worst {values sense} {
     return $pick
 }
 
+# decks
+
+proc glean::sizing::spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> mantissa scale]} {
+        error "'$text' is not a number"
+    }
+    if {$scale eq ""} { return [expr {double($mantissa)}] }
+    return [expr {$mantissa * [dict get $scales [string tolower $scale]]}]
+}
+
+# Refuse what the point count of "stop after" cannot bound: a loop, interpolated output rows,
+# a tran that starts saving late, and any tran before the count is set.
+proc glean::sizing::check_deck {text} {
+    set inside 0
+    set seen 0
+    set stop 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".control"} {
+            set inside 1
+            set seen 1
+            continue
+        }
+        if {$first eq ".endc"} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            if {$first in {.tran .meas .measure}} { error "line $number: $first outside the control block" }
+            continue
+        }
+        switch -- $first {
+            while - dowhile - repeat - goto { error "line $number: control loop '$first' has no bound" }
+            set {
+                if {[regexp {^interp\M} [lindex $words 1]]} { error "line $number: set interp counts interpolated rows" }
+            }
+            stop {
+                if {![regexp {^\s*stop\s+after\s+([1-9][0-9]*)\s*$} [string tolower $line]]} {
+                    error "line $number: stop is not 'stop after' a count of points"
+                }
+                set stop 1
+            }
+            tran {
+                if {!$stop} { error "line $number: tran before 'stop after'" }
+                set fields [lrange $words 1 end]
+                if {[lindex $fields end] eq "uic"} { set fields [lrange $fields 0 end-1] }
+                if {[llength $fields] < 2 || [llength $fields] > 4} { error "line $number: tran has [llength $fields] values" }
+                foreach field $fields {
+                    if {[catch {spice_number $field} message]} { error "line $number: tran $message" }
+                }
+                if {[llength $fields] > 2 && [spice_number [lindex $fields 2]] != 0} {
+                    error "line $number: tran starts saving at [lindex $fields 2], not at 0"
+                }
+            }
+        }
+    }
+    if {!$seen} { error "no control block" }
+}
+
+# After each measure, print its window bounds and the end of the plot it reads, so that a bound
+# outside the run fails the run rather than giving ngspice's silent zero.
+proc glean::sizing::guard_windows {text} {
+    set out {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        lappend out $line
+        set first [string tolower [lindex [regexp -inline {\S+} $line] 0]]
+        if {$first eq ".control"} { set inside 1 }
+        if {$first eq ".endc"} { set inside 0 }
+        if {!$inside || $first ni {meas measure}} continue
+
+        if {![regexp {^(\s*)\S+\s+\S+\s+(\S+)} $line -> indent name]} { error "line $number: measure without a name" }
+        set fields {}
+        set names {}
+        set index 0
+        foreach {match kind bound} [regexp -all -inline -nocase {(?:^|\s)(from|to|at|td)\s*=\s*(\S+)} $line] {
+            incr index
+            lappend out "${indent}let window_$index = $bound"
+            lappend fields "[string tolower $kind]=\$&window_$index"
+            lappend names window_$index
+        }
+        if {$index == 0} continue
+        lappend out "${indent}let window_end = time\[length(time)-1\]"
+        lappend out "${indent}echo \"window line=$number measure=$name [join $fields] end=\$&window_end\""
+        lappend out "${indent}unlet [join $names] window_end"
+    }
+    return [join $out \n]
+}
+
+proc glean::sizing::check_windows {text tolerate} {
+    foreach {line number name fields} [regexp -all -inline -line {^window line=(\d+) measure=(\S+) (.*)$} $text] {
+        set bounds {}
+        foreach {pair kind value} [regexp -all -inline {(\w+)=(\S*)} $fields] {
+            if {$value eq "" && $tolerate} continue
+            if {![string is double -strict $value]} { error "measure $name on line $number: $kind bound '$value' is not a number" }
+            lappend bounds $kind $value
+        }
+        if {![dict exists $bounds end]} continue
+        set end [dict get $bounds end]
+        set from {}
+        foreach {kind value} $bounds {
+            if {$kind eq "end"} continue
+            if {$value < 0 || $value > $end * (1 + 1e-6)} {
+                error "measure $name on line $number: $kind=$value lies outside the run from 0 to $end"
+            }
+            if {$kind eq "from"} { set from $value }
+            if {$kind eq "to" && $from ne "" && !($from < $value)} {
+                error "measure $name on line $number: from=$from is not below to=$value"
+            }
+        }
+    }
+}
+
 # runs in a pool of ngspice processes
 
 proc glean::sizing::prepare {folder deck netlist corner} {
     variable root
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    if {[catch {check_deck $text} message]} { error "$deck: $message" }
+    if {[catch {guard_windows $text} guarded]} { error "$deck: $guarded" }
+
     file mkdir $folder
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-    file copy -force $deck [file join $folder deck.sp]
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle $guarded
+    close $handle
     set handle [open [file join $folder corner.inc] w]
     puts -nonewline $handle [corner_include $corner]
     close $handle
@@ -233,16 +364,47 @@ proc glean::sizing::finish {folder handle} {
     incr running -1
 }
 
+# outcome of one run
+
+proc glean::sizing::run_failure {message} {
+    return -code error -errorcode {GLEAN RUN} $message
+}
+
+# A measure that finds no crossing or value fails with "out of interval", and the lets and echoes
+# built on it then fail in turn. Only those errors belong to a miss; any other error fails the run.
 proc glean::sizing::read_run {folder} {
     set path [file join $folder run.log]
-    if {![file exists $path]} { error "no run.log" }
+    if {![file exists $path]} { run_failure "no run.log" }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    foreach pattern {{^Error} {error:} {Simulation interrupted} {doAnalyses:} {measure .* failed}} {
-        if {[regexp -line -nocase $pattern $text]} { error "ngspice reported '[regexp -inline -line -nocase "$pattern.*" $text]'" }
+
+    foreach pattern {{.*simulation interrupted.*} {.*timestep too small.*} {doAnalyses.*}} {
+        if {[regexp -line -nocase "^$pattern$" $text line]} { run_failure "ngspice reported '[string trim $line]'" }
     }
-    return [parse_figures $text]
+
+    set missed {}
+    foreach {line name} [regexp -all -inline -line {^Error: measure\s+(\S+)\s.*: out of interval$} $text] {
+        lappend missed $name
+    }
+    set missed [lsort -unique $missed]
+    set tolerate [expr {[llength $missed] > 0}]
+
+    if {[catch {check_windows $text $tolerate} message]} { run_failure $message }
+
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*error\M|\merror:|^\s*meas\S*\s.*\mfailed} $line]} continue
+        if {$tolerate && [regexp {^Error: (measure\s|RHS ".*" invalid$|&\w+: no such variable\.$)|^\s*meas\S*\s.*\mfailed} $line]} continue
+        run_failure "ngspice reported '[string trim $line]'"
+    }
+
+    if {$tolerate} { regsub -all -line {^\s*[A-Za-z][A-Za-z0-9_]*\s*=\s*$} $text {} text }
+    if {[catch {parse_figures $text} figures]} { run_failure $figures }
+
+    if {$tolerate} {
+        return -code error -errorcode {GLEAN MISS} "measure [join $missed {, }] found no value in the run"
+    }
+    return $figures
 }
 
 proc glean::sizing::cores {} {

@@ -29,6 +29,78 @@ test select-4 {the study exits non-zero on a selection that names nothing} -body
     list [lindex [dict get $options -errorcode] 0] [lindex [dict get $options -errorcode] 2] [lindex [split $output \n] 0]
 } -result {CHILDSTATUS 1 {'lsdnn' names no design or design/gate}}
 
+# verdicts from fake outcomes
+
+proc outcome {name log} {
+    set folder [file join [temporaryDirectory] verdicts $name]
+    file mkdir $folder
+    if {$log ne "-"} {
+        set handle [open [file join $folder run.log] w]
+        puts -nonewline $handle $log
+        close $handle
+    }
+    return $folder
+}
+
+set failed_fall "Error: measure  a_fall  when(WHEN) : out of interval
+Warning from checkvalid: vector a_fall is not available or has zero length.
+Error: RHS \"a_fall + 2.5n\" invalid
+Error: &x_phase_end: no such variable.
+ meas tran a_fall when v(a)=1.65 fall=1 failed!
+x_end_v = 
+"
+
+test verdicts-1 {a run failure fails where a miss would be listed, and a miss is listed only there} -setup {
+    set cases [list \
+        crashed      -                                               {ngspice failed: child process exited abnormally} \
+        no_log       -                                               ok \
+        interrupted  "tran simulation interrupted\nx_end_v = 0.01\n" ok \
+        stalled      "doAnalyses: TRAN:  Timestep too small\n"       ok \
+        bad_let      "Error: RHS \"nowhere*2\" invalid\nx_end_v = 0.01\n" ok \
+        silent       "ctrl_at_fall_v = 0.1\n"                        ok \
+        garbled      "x_end_v = 0.01 0.02\n"                         ok \
+        failed_fall  $failed_fall                                    ok \
+        past         "x_end_v = 0.5\n"                               ok \
+        inside       "x_end_v = 0.01\n"                              ok]
+    set runs {}
+    set outcomes {}
+    foreach {name log status} $cases {
+        set folder [outcome $name $log]
+        dict set outcomes $folder $status
+        foreach form {published library} {
+            lappend runs [dict create dir lsdn gate x_floor form $form corner $corner(typ) folder $folder]
+        }
+    }
+} -body {
+    lmap row [glean::sizing::verdicts $runs $outcomes] {dict get $row status}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] verdicts]
+} -result {fail fail fail fail fail fail fail fail fail fail fail fail fail fail miss miss miss miss pass pass}
+
+test verdicts-2 {a miss fails at a judged corner of a judged form} -setup {
+    set folder [outcome past "x_end_v = 0.5\n"]
+    set runs {}
+    foreach {form name} {library fast library typ published fast no_keeper ss_cold} {
+        lappend runs [dict create dir lsdn gate x_floor form $form corner $corner($name) folder $folder]
+    }
+} -body {
+    lmap row [glean::sizing::verdicts $runs [dict create $folder ok]] {dict get $row status}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] verdicts]
+} -result {fail miss miss fail}
+
+test verdicts-3 {read_run marks a miss and a run failure apart} -setup {
+    set miss [outcome miss $failed_fall]
+    set failure [outcome failure "Error: RHS \"nowhere*2\" invalid\nx_end_v = 0.01\n"]
+} -body {
+    lmap folder [list $miss $failure] {
+        catch {glean::sizing::read_run $folder} message options
+        list [dict get $options -errorcode] $message
+    }
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] verdicts]
+} -result {{{GLEAN MISS} {measure a_fall found no value in the run}} {{GLEAN RUN} {ngspice reported 'Error: RHS "nowhere*2" invalid'}}}
+
 # sizes table
 
 proc tree {lsup_cdl} {

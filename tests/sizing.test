@@ -88,6 +88,22 @@ test figures-2 {a figure that is not a number fails} -body {
     glean::sizing::parse_figures "ctrl_80_ns = failed"
 } -returnCodes error -match glob -result {*not a number*}
 
+test figures-3 {a name printed twice keeps both values in order} -body {
+    glean::sizing::parse_figures "y_error_v = 0.02\ny_error_v = 1.2"
+} -result {y_error_v {0.02 1.2}}
+
+test figures-4 {measure results with their window are passed over} -body {
+    glean::sizing::parse_figures "q_vdd = 3.5e-14 from= 1.7e-08 to= 2.2e-08\ntop = 1.2 at= 3.1e-08\nx_end_v = 4.2e-3"
+} -result {x_end_v 4.2e-3}
+
+test figures-5 {a figure without a value fails} -body {
+    glean::sizing::parse_figures "ctrl_80_ns = "
+} -returnCodes error -match glob -result {*not a number*}
+
+test figures-6 {a figure with two values fails} -body {
+    glean::sizing::parse_figures "ctrl_80_ns = 1.2 1.3"
+} -returnCodes error -match glob -result {*not a number*}
+
 set corner {name typ process tt vdd 1.20 vddh 3.30 temp 25}
 
 test judge-1 {a figure at its limit passes} -body {
@@ -141,5 +157,77 @@ test devices-2 {a device without a length fails} -body {
 test devices-3 {a size in another unit fails} -body {
     glean::sizing::devices "MN2 OUTB A VSS VSS sg13_hv_nmos m=1 w=600p l=450n ng=1"
 } -returnCodes error -result {size '600p' is not a length}
+
+test numbers-1 {SPICE numbers are read with their scale} -body {
+    lmap text {32n 0 1.5u 2meg 1e-9 -3p} {glean::sizing::spice_number $text}
+} -result {3.2e-8 0.0 1.5e-6 2000000.0 1e-9 -3e-12}
+
+test numbers-2 {a garbled number fails} -body {
+    glean::sizing::spice_number 32x
+} -returnCodes error -result {'32x' is not a number}
+
+# decks the runner refuses
+
+set refused [file join $cases runner refused]
+foreach {number name message} {
+    1 no_stop.sp {*line 10: tran before 'stop after'}
+    2 stop_late.sp {*line 10: tran before 'stop after'}
+    3 tstart.sp {*line 11: tran starts saving at 10n, not at 0}
+    4 interp.sp {*line 10: set interp counts interpolated rows}
+    5 while.sp {*line 13: control loop 'while' has no bound}
+    6 dowhile.sp {*line 13: control loop 'dowhile' has no bound}
+    7 repeat.sp {*line 13: control loop 'repeat' has no bound}
+    8 goto.sp {*line 17: control loop 'goto' has no bound}
+    9 netlist_tran.sp {*line 7: .tran outside the control block}
+} {
+    test deck-$number "the runner refuses [file rootname $name]" -body {
+        glean::sizing::prepare [file join [temporaryDirectory] refused] [file join $refused $name] {} \
+            {name typ process tt vdd 1.20 vddh 3.30 temp 25}
+    } -returnCodes error -match glob -result $message
+}
+
+test deck-10 {a foreach over a written list is accepted} -body {
+    glean::sizing::check_deck [join {t .control {stop after 100} {tran 1p 1n} {foreach sample 1p 2p}
+        {  meas tran level find v(a) at=$sample} end .endc} \n]
+} -result {}
+
+test deck-11 {an operating point needs no count} -body {
+    glean::sizing::check_deck [join {t .control op {echo "x_dc_v = $&x"} .endc} \n]
+} -result {}
+
+test deck-12 {a deck without a control block is refused} -body {
+    glean::sizing::check_deck "t\nR1 a 0 1k\n.end"
+} -returnCodes error -result {no control block}
+
+# window guards
+
+test windows-1 {each bound of a measure is printed with the end of its plot} -body {
+    lrange [split [glean::sizing::guard_windows "t\n.control\n  meas tran q integ i(v1) from=17n to=$&last\n.endc"] \n] 3 7
+} -result {{  let window_1 = 17n} {  let window_2 = $&last} {  let window_end = time[length(time)-1]} {  echo "window line=3 measure=q from=$&window_1 to=$&window_2 end=$&window_end"} {  unlet window_1 window_2 window_end}}
+
+test windows-2 {a node named like a bound is not a bound} -body {
+    glean::sizing::guard_windows ".control\nmeas tran t when v(at)=0.5 rise=1\n.endc"
+} -result ".control\nmeas tran t when v(at)=0.5 rise=1\n.endc"
+
+test windows-3 {a window that ends on the last point passes} -body {
+    glean::sizing::check_windows "window line=3 measure=q from=1.7E-08 to=3.2E-08 end=3.2E-08" 0
+} -result {}
+
+test windows-4 {a window that ends just past the last point fails} -body {
+    glean::sizing::check_windows "window line=3 measure=q from=1.7E-08 to=3.2001E-08 end=3.2E-08" 0
+} -returnCodes error -result {measure q on line 3: to=3.2001E-08 lies outside the run from 0 to 3.2E-08}
+
+test windows-5 {a window that starts before the run fails} -body {
+    glean::sizing::check_windows "window line=3 measure=q from=-1E-12 to=3E-08 end=3.2E-08" 0
+} -returnCodes error -match glob -result {*from=-1E-12 lies outside the run*}
+
+test windows-6 {a window whose from equals its to fails} -body {
+    glean::sizing::check_windows "window line=3 measure=q from=2E-08 to=2E-08 end=3.2E-08" 0
+} -returnCodes error -result {measure q on line 3: from=2E-08 is not below to=2E-08}
+
+test windows-7 {a bound left empty fails unless a measure has failed} -body {
+    list [catch {glean::sizing::check_windows "window line=3 measure=q at= end=3.2E-08" 0}] \
+        [catch {glean::sizing::check_windows "window line=3 measure=q at= end=3.2E-08" 1}]
+} -result {1 0}
 
 cleanupTests

@@ -1,0 +1,18 @@
+RC step loading a transistor of a model that is not in the kit
+.include corner.inc
+
+Vin in 0 pulse(0 {vdd} 1n 0.1n 0.1n 2.4n 5n)
+Rin in out 10k
+Cout out 0 100f
+Mload out in 0 0 nokit_nmos w=1u l=1u
+
+.control
+set num_threads=1
+stop after 20000
+tran 10p 32n 0 10p
+
+meas tran peak max v(out) from=0 to=32n
+echo "peak_v = $&peak"
+quit
+.endc
+.end

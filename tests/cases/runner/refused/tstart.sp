@@ -1,0 +1,15 @@
+RC step saved from 10 ns
+.include corner.inc
+
+Vin in 0 pulse(0 {vdd} 1n 0.1n 0.1n 2.4n 5n)
+Rin in out 10k
+Cout out 0 100f
+
+.control
+set num_threads=1
+stop after 20000
+tran 10p 32n 10n 10p
+meas tran peak max v(out) from=0 to=32n
+quit
+.endc
+.end

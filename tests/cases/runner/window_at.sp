@@ -1,0 +1,17 @@
+RC step sampled at 40 ns in a 32 ns run
+.include corner.inc
+
+Vin in 0 pulse(0 {vdd} 1n 0.1n 0.1n 2.4n 5n)
+Rin in out 10k
+Cout out 0 100f
+
+.control
+set num_threads=1
+stop after 20000
+tran 10p 32n 0 10p
+
+meas tran level find v(out) at=40n
+echo "level_v = $&level"
+quit
+.endc
+.end
