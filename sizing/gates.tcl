@@ -21,6 +21,30 @@ proc glean::sizing::netlist_path {dir form} {
     }
 }
 
+proc glean::sizing::select {selection} {
+    variable designs
+    variable gates
+    foreach item $selection {
+        set found 0
+        foreach dir [dict keys $designs] {
+            if {$item eq $dir} { set found 1 }
+            foreach gate [dict keys $gates] {
+                if {$item eq "$dir/$gate"} { set found 1 }
+            }
+        }
+        if {!$found} { error "'$item' names no design or design/gate" }
+    }
+
+    set pairs {}
+    foreach dir [dict keys $designs] {
+        foreach gate [dict keys $gates] {
+            if {$selection ne "" && "$dir/$gate" ni $selection && $dir ni $selection} continue
+            lappend pairs $dir $gate
+        }
+    }
+    return $pairs
+}
+
 proc glean::sizing::plan {selection} {
     variable root
     variable designs
@@ -28,49 +52,67 @@ proc glean::sizing::plan {selection} {
     variable corners
     variable build
     set runs {}
-    foreach dir [dict keys $designs] {
-        foreach gate [dict keys $gates] {
-            if {$selection ne "" && "$dir/$gate" ni $selection && $dir ni $selection} continue
-            set deck [file join $root sizing $dir $gate.sp]
-            if {![file exists $deck]} { error "missing deck $deck" }
-            foreach form [dict keys [dict get $gates $gate forms]] {
-                set drop {}
-                if {$form eq "no_keeper"} { set drop [dict get $designs $dir keeper] }
-                set netlist [form_netlist [netlist_path $dir $form] $drop]
-                foreach corner $corners {
-                    set folder [file join $build $dir $gate $form [dict get $corner name]]
-                    file delete -force $folder
-                    prepare $folder $deck $netlist $corner
-                    lappend runs [dict create dir $dir gate $gate form $form corner $corner folder $folder]
-                }
+    foreach {dir gate} [select $selection] {
+        set deck [file join $root sizing $dir $gate.sp]
+        if {![file exists $deck]} { error "missing deck $deck" }
+        foreach form [dict keys [dict get $gates $gate forms]] {
+            set drop {}
+            if {$form eq "no_keeper"} { set drop [dict get $designs $dir keeper] }
+            set netlist [form_netlist [netlist_path $dir $form] $drop]
+            foreach corner $corners {
+                set folder [file join $build $dir $gate $form [dict get $corner name]]
+                file delete -force $folder
+                prepare $folder $deck $netlist $corner
+                lappend runs [dict create dir $dir gate $gate form $form corner $corner folder $folder]
             }
         }
     }
     return $runs
 }
 
+# A run failure fails at every form and corner. Only a measure that found no value, or a figure
+# past its rule, is a miss, and a miss is listed where the form or corner is not judged.
 proc glean::sizing::verdicts {runs outcome} {
     variable gates
     set rows {}
     foreach run $runs {
         dict with run {
             set figures {}
+            set failure {}
+            set misses {}
+            set rules [dict get $gates $gate rules $dir]
             if {[dict get $outcome $folder] ne "ok"} {
-                set misses [list [dict get $outcome $folder]]
-            } elseif {[catch {read_run $folder} figures]} {
-                set misses [list $figures]
-                set figures {}
-            } else {
-                set misses [judge $figures [dict get $gates $gate rules $dir] $corner]
-            }
-            set judged [dict get $gates $gate judged]
-            set status pass
-            if {$misses ne ""} {
-                set status miss
-                if {[dict get $gates $gate forms $form] eq "judged" &&
-                    ($judged eq "all" || [dict get $corner name] in $judged)} {
-                    set status fail
+                set failure [dict get $outcome $folder]
+            } elseif {[catch {read_run $folder} result options]} {
+                if {[dict get $options -errorcode] eq {GLEAN MISS}} {
+                    set misses [list $result]
+                } else {
+                    set failure $result
                 }
+            } else {
+                set figures $result
+                set absent [lmap rule $rules {
+                    if {[dict exists $figures [lindex $rule 0]]} continue
+                    lindex $rule 0
+                }]
+                if {$absent ne ""} {
+                    set failure "[join $absent {, }] never printed"
+                } else {
+                    set misses [judge $figures $rules $corner]
+                }
+            }
+
+            set judged [dict get $gates $gate judged]
+            if {$failure ne ""} {
+                set status fail
+                set misses [list "run failed: $failure"]
+            } elseif {$misses eq ""} {
+                set status pass
+            } elseif {[dict get $gates $gate forms $form] eq "judged" &&
+                      ($judged eq "all" || [dict get $corner name] in $judged)} {
+                set status fail
+            } else {
+                set status miss
             }
             lappend rows [dict create dir $dir gate $gate form $form corner [dict get $corner name] \
                 figures $figures misses $misses status $status]
@@ -132,14 +174,21 @@ proc glean::sizing::write_tables {rows command} {
 proc glean::sizing::write_sizes {command} {
     variable results
     variable designs
-    file mkdir $results
-    set handle [open [file join $results sizes.rst] w]
-    puts $handle ".. generated by $command"
+    set tables {}
     foreach dir [dict keys $designs] {
-        set cell [dict get $designs $dir cell]
-        set source [open [netlist_path $dir library]]
+        set path [netlist_path $dir library]
+        set source [open $path]
         set text [read $source]
         close $source
+        if {[catch {devices $text} devices]} { error "$path: $devices" }
+        lappend tables [dict get $designs $dir cell] $devices
+    }
+
+    file mkdir $results
+    set path [file join $results sizes.rst]
+    set handle [open $path.new w]
+    puts $handle ".. generated by $command"
+    foreach {cell devices} $tables {
         puts $handle ""
         puts $handle ".. list-table:: $cell"
         puts $handle "   :header-rows: 1"
@@ -147,7 +196,7 @@ proc glean::sizing::write_sizes {command} {
         foreach column {Device Drain Gate Source Bulk Model W L} {
             puts $handle "   [expr {$column eq "Device" ? "* -" : "  -"}] $column"
         }
-        foreach device [devices $text] {
+        foreach device $devices {
             lassign $device name drain gate source bulk model w l
             foreach value [list $name $drain $gate $source $bulk $model $w $l] {
                 puts $handle "   [expr {$value eq $name ? "* -" : "  -"}] $value"
@@ -155,6 +204,7 @@ proc glean::sizing::write_sizes {command} {
         }
     }
     close $handle
+    file rename -force $path.new $path
 }
 
 proc glean::sizing::main {arguments} {
@@ -171,7 +221,7 @@ proc glean::sizing::main {arguments} {
         if {[dict get $row status] ne "fail"} continue
         incr failed
         set misses [lsort -unique [dict get $row misses]]
-        puts "miss [dict get $row dir] [dict get $row gate] [dict get $row form] [dict get $row corner]: [join $misses {; }]"
+        puts "fail [dict get $row dir] [dict get $row gate] [dict get $row form] [dict get $row corner]: [join $misses {; }]"
     }
     set passed [llength [lsearch -all -index 0 [lmap row $rows {dict get $row status}] pass]]
     puts "[expr {[llength $rows] - $passed - $failed}] listed misses of forms or corners that are not judged"
@@ -180,5 +230,9 @@ proc glean::sizing::main {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    exit [glean::sizing::main $argv]
+    if {[catch {glean::sizing::main $argv} status]} {
+        puts stderr $status
+        exit 1
+    }
+    exit $status
 }
