@@ -5,6 +5,7 @@ namespace eval glean::limits {
     variable vdd_range {1.08 1.32}
     variable vddh_range {3.00 3.60}
     variable temp_range {-40 125}
+    variable leakage_range {1 10000000}
 
     variable corners {
         {name typ        process tt vdd 1.20 vddh 3.30 temp  25}
@@ -110,10 +111,15 @@ proc glean::limits::record {kind row keys} {
     return $record
 }
 
-proc glean::limits::number {kind record key {low {}} {high {}}} {
+# Tcl takes NaN, 0x10 and 010 (octal) as numbers, so only plain decimals are read.
+proc glean::limits::decimal {value} {
+    regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?$} $value
+}
+
+proc glean::limits::number {kind record key low high} {
     set value [dict get $record $key]
-    if {![string is double -strict $value]} { error "$kind [dict get $record name]: $key '$value' is not a number" }
-    if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
+    if {![decimal $value]} { error "$kind [dict get $record name]: $key '$value' is not a plain decimal number" }
+    if {!($value >= $low && $value <= $high)} {
         error "$kind [dict get $record name]: $key $value lies outside $low to $high"
     }
     return $value
@@ -148,12 +154,14 @@ proc glean::limits::corner {row} {
 }
 
 proc glean::limits::cell {row} {
+    variable leakage_range
+
     set cell [record cell $row {name stored mismatch vdd_pa vddh_pa a_pa}]
     if {![regexp {^glean_[a-z0-9_]+$} [dict get $cell name]]} { error "cell row: '[dict get $cell name]' is not a glean_ name" }
     if {[dict get $cell stored] ni {0 1}} { error "cell [dict get $cell name]: stored is '[dict get $cell stored]', not 0 or 1" }
     identifier cell $cell mismatch 1
     foreach key {vdd_pa vddh_pa a_pa} {
-        if {[number cell $cell $key 0] <= 0} { error "cell [dict get $cell name]: $key must be above 0" }
+        number cell $cell $key {*}$leakage_range
     }
     return $cell
 }
@@ -165,8 +173,8 @@ proc glean::limits::bound {kind record} {
             if {$value ne ""} { error "$kind [dict get $record figure]: a stretch row takes no value" }
         }
         max - min {
-            if {$value ni {vdd_pa vddh_pa a_pa} && ![string is double -strict $value]} {
-                error "$kind [dict get $record figure]: value '$value' is neither a number nor a leakage column"
+            if {$value ni {vdd_pa vddh_pa a_pa} && ![decimal $value]} {
+                error "$kind [dict get $record figure]: value '$value' is neither a plain decimal nor a leakage column"
             }
         }
         default { error "$kind [dict get $record figure]: bound '[dict get $record bound]' is not max, min or stretch" }
@@ -181,6 +189,9 @@ proc glean::limits::row {row} {
     if {[dict get $spec unit] ni {{} V ns fJ pA}} { error "spec [dict get $spec figure]: unknown unit '[dict get $spec unit]'" }
     if {[dict get $spec scope] ni {all stored}} { error "spec [dict get $spec figure]: scope is not all or stored" }
     if {[string trim [dict get $spec about]] eq ""} { error "spec [dict get $spec figure]: no about" }
+    if {[string match *_margin_v [dict get $spec figure]] && [dict get $spec bound] ne "min"} {
+        error "spec [dict get $spec figure]: a margin is bounded from below"
+    }
     return $spec
 }
 
@@ -210,6 +221,8 @@ proc glean::limits::tables {} {
 
     set study [record mismatch $mismatch {bound value about corners reason}]
     bound mismatch [dict merge $study {figure yield}]
+    if {[llength [dict get $study corners]] == 0} { error "mismatch names no corner" }
+    unique "mismatch corner" [dict get $study corners]
     foreach name [dict get $study corners] {
         if {$name ni $names} { error "mismatch corner '$name' is not a corner of the table" }
     }

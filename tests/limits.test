@@ -108,6 +108,18 @@ test limits-14 {a cell row with a zero limit or a bad stored flag fails} -body {
         [catch {glean::limits::cell [dict remove $cell mismatch]}]
 } -result {0 1 1 1}
 
+test limits-14.1 {leakage limits just past their range fail, in pA} -body {
+    lmap limit {1 10000000 0.9 10000001 0.0000001} {
+        catch {glean::limits::cell [dict merge $cell [list vddh_pa $limit]]}
+    }
+} -result {0 0 1 1 1}
+
+test limits-14.2 {numbers that Tcl reads but are no plain decimals fail} -body {
+    lmap value {NaN 0x10 010 { 1.2} 1.2e0 +1.2} {
+        catch {glean::limits::corner [dict merge $good [list vdd $value]]}
+    }
+} -result {1 1 1 1 1 1}
+
 set row {bench swing figure vol_fraction bound max value 0.1 unit {} scope all about {VOL of Y}}
 
 test limits-15 {spec rows are checked for bound, value, unit and scope} -body {
@@ -118,8 +130,15 @@ test limits-15 {spec rows are checked for bound, value, unit and scope} -body {
         [catch {glean::limits::row [dict merge $row {value tenth}]}] \
         [catch {glean::limits::row [dict merge $row {unit mV}]}] \
         [catch {glean::limits::row [dict merge $row {scope some}]}] \
-        [catch {glean::limits::row [dict merge $row {value vdd_pa}]}]
-} -result {0 1 0 1 1 1 1 0}
+        [catch {glean::limits::row [dict merge $row {value vdd_pa}]}] \
+        [catch {glean::limits::row [dict merge $row {value NaN}]}]
+} -result {0 1 0 1 1 1 1 0 1}
+
+test limits-15.1 {a margin row bounded from above fails} -body {
+    set margin [dict merge $row {bench gate_stress figure junction_margin_v unit V}]
+    list [catch {glean::limits::row [dict merge $margin {bound min value 0}]}] \
+        [catch {glean::limits::row [dict merge $margin {bound max value 0}]}]
+} -result {0 1}
 
 test limits-16 {two corners of one name fail and write no file} -setup {
     set path [file join [temporaryDirectory] twice.toml]
@@ -135,6 +154,21 @@ test limits-17 {a mismatch corner outside the table fails} -setup {
     set study [dict merge $glean::limits::mismatch {corners {typ nokit_cold}}]
     list [catch {generate mismatch $study $path} message] $message [file exists $path]
 } -result {1 {mismatch corner 'nokit_cold' is not a corner of the table} 0}
+
+test limits-17.1 {a mismatch row with no corner or a corner twice fails} -setup {
+    set path [file join [temporaryDirectory] mismatch.toml]
+} -body {
+    lmap corners {{} {typ typ slow}} {
+        catch {generate mismatch [dict merge $glean::limits::mismatch [list corners $corners]] $path}
+    }
+} -result {1 1}
+
+test limits-17.2 {a row of one bench and figure given twice fails} -setup {
+    set path [file join [temporaryDirectory] twice.toml]
+} -body {
+    set rows [concat $glean::limits::rows [list [lindex $glean::limits::rows 0]]]
+    list [catch {generate rows $rows $path} message] $message
+} -result {1 {figure 'swing.vol_fraction' is given twice}}
 
 test limits-18 {a bad row leaves the earlier file as it was} -setup {
     set path [makeFile "earlier" kept.toml]
