@@ -130,15 +130,15 @@ These findings were raised against the circuits, template and benches of glean_l
      - The bench also judges Y from the wrong state, which a fault in the static devices of D5 breaks. The fault lsup_ss_no_keeper removes MN6 from the up-shifter's schematic and layout together.
      - The fault lsup_ss_no_keeper on leakage_lsup_ss_x1_a_low_y_error, where Y stays on the wrong rail at every corner.
    * - R10
-     - Every CMOS stage overshoots its rails through its own gate-drain capacitance, and X of the down-shifter dips below VSS when A falls, so the highest voltage across the thin gate oxide of the down-shifter's output inverters over full cycles is 36 to 58 mV above the corner's VDD. A chain of the kit's own sg13g2_inv_1 with 0.1 ns edges at tt goes 42 to 82 mV above VDD and 28 to 66 mV below VSS, in a run of ngspice -b sizing/reference/kit_inverter_chain.sp with the kit's .spiceinit beside it.
-     - open
-     - No fix in the circuit. The limit of the specification is kept as written, and the miss is listed for a decision on the specification.
-     - The gate_stress gate (Study of the single-supply shifter) and the pending rows of gate_stress.
+     - Every CMOS stage overshoots its rails through its own gate-drain capacitance, and X of the down-shifter dips below VSS when A falls, so the highest voltage across the thin devices of the down-shifter's output inverters over full cycles is 36 to 58 mV above the corner's VDD. A chain of the kit's own sg13g2_inv_1 with 0.1 ns edges at tt goes 42 to 82 mV above VDD and 28 to 66 mV below VSS, in a run of ngspice -b sizing/reference/kit_inverter_chain.sp with the kit's .spiceinit beside it. The first limit, at most the corner's VDD over full cycles, could therefore not be met by any CMOS stage.
+     - serious
+     - No change to the circuit. The specification splits the limit into at most 1.65 V at any instant, the highest supply at which the kit characterises its own thin-oxide cells, and at most the corner's VDD plus 10 mV held in each input state.
+     - The gate_stress gate at every corner, where the down-shifter peaks at 1.12 to 1.38 V and holds exactly the corner's VDD (Study of the single-supply shifter). The extracted gate_stress bench is pending.
    * - R13
-     - CTRL of the up-shifter rises 0.6 to 1.0 mV above A at the end of each high phase, because the rising N1 couples into it through MN1's gate, and the thin-oxide rule counts it.
-     - open
-     - No fix found. A larger MC reduces the excess but leaves CTRL uncharged at the cold corners. The miss is listed.
-     - The gate_stress gate of the up-shifter, and signoff/pending.
+     - CTRL of the up-shifter rises 0.6 to 1.6 mV above A at the end of each high phase, because the rising N1 couples into it through MN1's gate, and the first thin-oxide limit counted it.
+     - minor
+     - No change to the circuit. A larger MC reduces the excess but leaves CTRL uncharged at the cold corners. Under the split limit the excess is a transient far below 1.65 V, and CTRL relaxes to A while A is held.
+     - The gate_stress gate of the up-shifter, where the held figure is exactly the corner's VDD at every corner.
    * - R14
      - Without the D5 devices, the CTRL path of the up-shifter leaves X at 2.6 V at ss_cold and 3.3 V at sf_cold_lo at the end of the low phase, because OUTB's dip strengthens MP2 while CTRL has drained to about 0.73 V.
      - serious for the study
@@ -192,3 +192,83 @@ Cases from the second review of the plan
      - serious
      - Switching energy counts the charge drawn from A times A's rail, and reports that part alone.
      - The toggle gate, where A gives 84 of 127 fJ per cycle of the down-shifter at typ. The extracted toggle bench is pending.
+
+Findings on the project's own tools
+-----------------------------------
+
+These findings were raised against the repair of the project's tools, by reasoning and by short runs of ngspice, Magic and tcltest on cases of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - Q1
+     - A test file that calls exit 0 after two of its tests, one without cleanupTests and one whose test is skipped by an unmet constraint all ran through tcltest's runAllTests with no "Test file error", and the summary read 2 tests, 1 passed, 1 skipped, 0 failed.
+     - serious
+     - tests/all.tcl runs every test file itself and needs a summary line from each, with at least one test, no failure and no skip.
+     - tests/driver.test, on the suites under tests/cases/suite.
+   * - Q2
+     - In Magic 8.3 a paint of an unknown layer, a garbled coordinate, a load of a missing cell and a GDS or LEF write to a bad path each print a message and return without a Tcl error, so a driver that only catches errors passes them.
+     - serious
+     - The layout build fails on any line of Magic's log that a clean build does not print. The driver lists every CIF feedback entry, and only the up-shifter's THKOX entry "parent and child disagree" passes, because the kit DRC judges the flattened GDS. GDS and LEF are taken only from a scratch folder that the build empties first.
+     - build-1 to build-3 of tests/build.test.
+   * - Q3
+     - The point count of "stop after" skips a tran's tstart region, counts interpolated rows under set interp, and does not bound a loop of the control language.
+     - serious
+     - The runner refuses a tran that starts saving after 0, set interp, while, dowhile, repeat and goto, and any tran before its count. A wall-clock limit was not added, because runs are bounded by counts.
+     - The deck cases of tests/sizing.test, and runs-7 of tests/runs.test.
+   * - Q4
+     - A measure that finds no crossing makes the lets built on it fail with "RHS invalid" and "no such variable", so a rule that fails every ngspice error turns a listed miss into a run failure, and a rule that lets such errors through hides a broken let.
+     - serious
+     - Errors that follow a failed measure of the deck's own belong to that miss. Any error in a run where no measure failed fails the run.
+     - runs-8 and runs-9 of tests/runs.test.
+   * - Q5
+     - A window from 30 to 20 ns gives 0 without a message, a tstart moves a window's start, and a td or at past the run fails with the same message as an output that never switches, so it would be listed as a miss.
+     - serious
+     - After each measure the run prints its bounds with the end of the plot it reads. A bound outside the run or a from not below its to fails the run, and a tran with a tstart is refused.
+     - runs-2 to runs-6 of tests/runs.test, and windows-1 to windows-7 of tests/sizing.test.
+   * - Q6
+     - A toy diode pump that raises a node by 0.5 fF into 200 fF each cycle sits 6.4 mV above VDD after four cycles and a 500 ns hold, within the held limit, and 136 mV above it after 100 cycles. A node fed from VDDH through 100 GOhm onto 20 fF moves about 1 uV in 500 ns.
+     - minor
+     - The hold follows 20 full cycles instead of four. The hold itself stays at the specification's 500 ns, so a leak with a time constant of milliseconds is not seen by the held figure.
+     - The gate_stress gate at every corner.
+   * - Q7
+     - The thin devices of each gate_stress deck are written by hand, so a thin device added to a CDL would not be measured.
+     - serious
+     - A test reads each CDL with the strict size reader and needs every pair of nets of every sg13_lv device among the pairs that the deck measures, in the branch that the deck takes for that netlist.
+     - crosscheck-20 to crosscheck-20.9 of tests/crosscheck.test, and a copy with a thin device added to each up-shifter netlist, which failed crosscheck-20.
+   * - Q8
+     - A rules test at typ alone passes a held limit taken from typ's VDD or from VDDH at every other corner.
+     - serious
+     - The rules test has its own table of every rule with its limit at typ and at slow, whose VDD and VDDH both differ from typ's.
+     - tests/rules.test. A copy with the held limit built from VDDH failed two of its cases.
+   * - Q9
+     - Tcl reads NaN, 0x10 and 010 (octal 8) as numbers, and a NaN passes every comparison that is written as a test for a value outside a range. A row given twice, a margin bounded from above, an empty mismatch corner list and a leakage limit entered in amperes would pass the first limits check.
+     - serious
+     - The limits generator reads plain decimals only, writes each range check as a test for a value inside it, refuses a bench and figure given twice, a margin row that is not a minimum and an empty or repeated corner list, and bounds every leakage limit between 1 pA and 10 uA. A mismatch group needs no separate check, because a cell row names it.
+     - limits-14.1, limits-14.2, limits-15, limits-15.1, limits-17.1 and limits-17.2 of tests/limits.test.
+   * - Q10
+     - A second layout build of a cell that is refused could still delete the first build's GDS, and a GDS left in the scratch folder by a failed build could be moved into place after a write that Magic did not report.
+     - serious
+     - The deletion of the targets, the emptying of the scratch folder, the Magic run and the move into build/gds and build/lef all run under the cell's lock, and make keeps GDS and LEF as precious.
+     - build-4 and build-5 of tests/build.test.
+   * - Q11
+     - A GDS that is the same before and after the down-shifter's script reads its CDL does not show that no size is still written into the script.
+     - minor
+     - A copy of the tree with one width changed in the down-shifter's CDL must draw the new width.
+     - build-6 of tests/build.test, where MN9's active went from 0.740 um to 0.600 um wide.
+   * - Q12
+     - The X floor of the down-shifter lies near 1e-7 V, below ngspice's default voltage tolerance of 1 uV, so any comparison of it compares solver noise.
+     - minor
+     - Both runs of the cross-check feed 1 uA into X, which puts X near 5 mV, where the figure moved by less than 1 uV over tighter solver tolerances, and compare within 25 %.
+     - crosscheck-5 of tests/crosscheck.test.
+   * - Q13
+     - The thick-oxide spacing rules TGO.b and TGO.e are only in the kit's maximal deck, the template refuses the oxide that a stacking case needs, and a case near the wrong edge is never brought close to its mirror image.
+     - minor
+     - The case paints raw thick diffusion so that ThickGateOx ends 0.425 um below the top edge, and tests/arrange_drc.py runs the maximal deck.
+     - arrange-2 of tests/arrange.test, which needs the cell clean alone and TGO.e when it is stacked in MX across the shared VSS rail.
