@@ -14,7 +14,7 @@ Every cell is non-inverting (Y = A). The folder doc/ holds the specification wit
 
 ## Tools
 
-The build needs the tools of an IHP SG13G2 analog flow on PATH: Magic 8.3, ngspice 45, KLayout, Netgen, tclsh 8.6 with tcllib, GNU make and patch, and the process kit under `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this machine, which judges what the build made. The last line of a `signoff run` is its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+The build needs the tools of an IHP SG13G2 analog flow on PATH: Magic 8.3, ngspice 45, KLayout, Netgen, tclsh 8.6 with tcllib, GNU make, patch and flock, and the process kit under `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this machine, which judges what the build made. The last line of a `signoff run` is its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
 ## Use
 
