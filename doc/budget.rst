@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on a machine with two cores. Each step of ``.ci/run`` was timed on a clean clone of commit ba5fa73, with every step pinned to two cores by ``taskset -c 0,1`` and no other heavy work on the machine. The clone had no build folder, and the system packages were already installed, so the package step shows only the time to check them.
+CI must finish within 60 minutes on a machine with two cores. Each step of ``make test`` was timed on a clean clone of commit 2bac2ab, pinned to two cores by ``taskset -c 0,1``, with an empty HOME folder. A whole run of ``.ci/run`` on another clean clone of the same commit, pinned the same way with CI set and the system packages already installed, took 502 s.
 
 .. list-table::
    :header-rows: 1
@@ -9,25 +9,22 @@ CI must finish within 60 minutes on a machine with two cores. Each step of ``.ci
    * - Step
      - Command
      - Wall time
-   * - system packages
-     - ``apt-get update`` and ``apt-get install`` of make, patch, git, tcl8.6 and tcllib
-     - 4 s
    * - own tests
      - ``make unit``
-     - 88 s
+     - 273 s
    * - layouts of the two drawn cells
      - ``make layout``
      - 2 s
    * - kit DRC of every arrangement
      - ``make arrange``
-     - 56 s
+     - 60 s
    * - sign-off
      - ``signoff run signoff/glean.toml``
-     - 132 s
+     - 170 s
    * - total
      -
-     - 282 s, under 5 minutes
+     - 505 s, under 9 minutes
 
-The sign-off step holds the kit DRC of each cell (27 s), the abutment arrays (39 s), the leakage bench at thirteen corners on the extracted netlists (90 s for the spec check) and the fault copies (41 s for four faults), partly in parallel. The fault lsup_ss_no_keeper came after this run and adds one more copy, build and leakage run.
+The own tests run the gate decks of both cells at typ for the cross-checks, and ngspice and Magic on cases of their own for the runner, the layout build and the template. The sign-off step holds the kit DRC of each cell (32 s), the abutment arrays (38 s), the leakage bench at thirteen corners on the extracted netlists (75 s for the spec check) and the fault copies (94 s for three faults), partly in parallel.
 
-The plan's estimate for the full library was 56 minutes. Most of it belongs to parts that are not built yet: characterisation of ten cells at three corners, the routed block, the other eight cells and the mismatch study. The figures above leave about 55 minutes for them, and each part measures its own step on two cores when it lands.
+Most of the 60 minutes belongs to parts that are not built yet: characterisation, the routed block, the other eight cells and the mismatch study. Each part measures its own step on two cores when it lands.
