@@ -1,6 +1,9 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] .. cells library.tcl]
+
 namespace eval glean::limits {
+    variable cells $::glean::library::cells
     variable processes {tt ss ff sf fs}
     variable vdd_range {1.08 1.32}
     variable vddh_range {3.00 3.60}
@@ -21,20 +24,6 @@ namespace eval glean::limits {
         {name sf_hot_hi  process sf vdd 1.32 vddh 3.00 temp 125}
         {name fs_hot_lo  process fs vdd 1.08 vddh 3.60 temp 125}
         {name fs_hot_hi  process fs vdd 1.32 vddh 3.00 temp 125}
-    }
-
-    # stored: the cell keeps its state as charge on CTRL; leakage limits in pA
-    variable cells {
-        {name glean_lsup_ss_x1     stored 1 mismatch lsup_ss    vdd_pa 100000 vddh_pa  10000 a_pa 100000}
-        {name glean_lsdn_ss_x1     stored 1 mismatch lsdn_ss    vdd_pa 100000 vddh_pa   1000 a_pa   1000}
-        {name glean_lsup_cc_x1     stored 0 mismatch lsup_cc    vdd_pa 100000 vddh_pa 100000 a_pa 100000}
-        {name glean_lsdn_hvinv_x1  stored 0 mismatch lsdn_hvinv vdd_pa 100000 vddh_pa 100000 a_pa 100000}
-        {name glean_lsdn_ss_iso_x1 stored 1 mismatch {}         vdd_pa 100000 vddh_pa   1000 a_pa   1000}
-        {name glean_lsup_mc_x1     stored 1 mismatch lsup_mc    vdd_pa 100000 vddh_pa 100000 a_pa 100000}
-        {name glean_lsup_hsls_x1   stored 0 mismatch lsup_hsls  vdd_pa 100000 vddh_pa 100000 a_pa 100000}
-        {name glean_lsdn_hsls_x1   stored 0 mismatch lsdn_hsls  vdd_pa 100000 vddh_pa 100000 a_pa 100000}
-        {name glean_lsup_ss_x2     stored 1 mismatch {}         vdd_pa 100000 vddh_pa 100000 a_pa 100000}
-        {name glean_lsdn_ss_x2     stored 1 mismatch {}         vdd_pa 100000 vddh_pa   1000 a_pa   1000}
     }
 
     # a value that names a leakage column takes the cell's limit
@@ -156,9 +145,7 @@ proc glean::limits::corner {row} {
 proc glean::limits::cell {row} {
     variable leakage_range
 
-    set cell [record cell $row {name stored mismatch vdd_pa vddh_pa a_pa}]
-    if {![regexp {^glean_[a-z0-9_]+$} [dict get $cell name]]} { error "cell row: '[dict get $cell name]' is not a glean_ name" }
-    if {[dict get $cell stored] ni {0 1}} { error "cell [dict get $cell name]: stored is '[dict get $cell stored]', not 0 or 1" }
+    set cell [glean::library::cell $row]
     identifier cell $cell mismatch 1
     foreach key {vdd_pa vddh_pa a_pa} {
         number cell $cell $key {*}$leakage_range

@@ -99,7 +99,7 @@ test limits-13 {a garbled number or an unknown process fails} -body {
         [catch {glean::limits::corner [dict merge $good {process nokit}]}]
 } -result {1 1 1}
 
-set cell {name glean_lsdn_ss_x1 stored 1 mismatch lsdn_ss vdd_pa 100000 vddh_pa 1000 a_pa 1000}
+set cell [lindex $glean::limits::cells 1]
 
 test limits-14 {a cell row with a zero limit or a bad stored flag fails} -body {
     list [catch {glean::limits::cell $cell}] \
