@@ -6,14 +6,17 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 BUILT_LEF := $(DRAWN:%=build/lef/%.lef)
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 
-.PHONY: all layout extract lef-update study test unit arrange signoff clean
+CHAR_SOURCES := char/char.tcl char/decks.tcl char/tables.tcl char/liberty.tcl cells/library.tcl sizing/runner.tcl \
+	signoff/glean.limits.toml $(DRAWN:%=lef/%.lef)
+
+.PHONY: all layout extract lef-update lib lib-update study test unit arrange signoff clean
 .DELETE_ON_ERROR:
 
 # the layout build deletes its own targets under the cell's lock, and make must not delete
 # a GDS or LEF that a concurrent build of the cell has just written
 .PRECIOUS: build/gds/%.gds build/lef/%.lef
 
-all: layout extract
+all: layout extract lib
 
 layout: $(GDS)
 
@@ -30,16 +33,28 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 lef-update: $(BUILT_LEF)
 	cp $(BUILT_LEF) lef/
 
+lib: build/char/summary.txt
+	tclsh char/char.tcl --judge build/char/summary.txt
+
+build/char/summary.txt: $(EXTRACTED) $(CHAR_SOURCES)
+	tclsh char/char.tcl $(DRAWN)
+
+lib-update: build/char/summary.txt
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	tclsh char/check.tcl lib/*.lib
+
 study:
 	tclsh sizing/gates.tcl
 
-unit:
+# the views tests simulate the extracted netlists
+unit: extract
 	tclsh tests/all.tcl
 
 arrange: layout
 	$(PYTHON_EXE) tests/arrange_drc.py --run-dir build/arrange $(GDS)
 
-signoff: layout
+signoff: layout lib
 	signoff run $(CONFIG)
 
 test: unit arrange signoff

@@ -175,8 +175,8 @@ Cases from the second review of the plan
    * - C2
      - sg13g2_LevelUp takes 1.3 ns at the slow view's condition but 1.5 ns at sf, -40 C, 1.08 V and 3.60 V, and ss at -40 C weakens both MP1 and MN1, yet no extracted bench ran ss at -40 C.
      - serious
-     - The corner ss_cold (ss, 1.08 V, 3.60 V, -40 C) is in every extracted bench. A fourth Liberty view at the slower of ss_cold and sf_cold_lo belongs to the characterisation.
-     - The corner table. The fourth Liberty view is pending with the characterisation.
+     - The corner ss_cold (ss, 1.08 V, 3.60 V, -40 C) is in every extracted bench, and both ss_cold and sf_cold_lo are Liberty views (N3).
+     - The corner table, and the logic, liberty and arcs checks at all five views.
    * - C3
      - MP1's junctions in the paper's BULK well are forward biased by about 0.5 V with A high and again when A falls, and gate_stress looked only at A high.
      - serious
@@ -185,8 +185,8 @@ Cases from the second review of the plan
    * - C4
      - A pulse at min_pulse_width with its falling edge at max_transition loses the charge on CTRL, though each limit alone passes.
      - serious
-     - The limits are found together, with both edges at max_transition and CTRL from 0 V.
-     - The input_limits gate. The extracted input_limits bench is pending.
+     - The limits are found together, with both edges at max_transition and CTRL from 0 V. The characteriser searches the pulse width with both edges at each searched transition, up to just below max_transition.
+     - The input_limits gate, and the width search of the characteriser. The extracted input_limits bench is pending.
    * - C5
      - The hold capacitor of a single-supply cell charges from A, so an energy from VDD and VDDH alone leaves out most of its energy.
      - serious
@@ -272,3 +272,109 @@ These findings were raised against the repair of the project's tools, by reasoni
      - minor
      - The case paints raw thick diffusion so that ThickGateOx ends 0.425 um below the top edge, and tests/arrange_drc.py runs the maximal deck.
      - arrange-2 of tests/arrange.test, which needs the cell clean alone and TGO.e when it is stacked in MX across the shared VSS rail.
+
+Findings on the characteriser
+-----------------------------
+
+N1 to N7 were raised against the revised plan before the characteriser was written. K1 to K11 were raised against the characteriser's own plan by a review with short ngspice runs on the extracted netlists, before its code was written, and K12 came out of its first run. The figures of the present characteriser are those of doc/characterisation.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - N1
+     - Input-limit searches at one run per candidate would add about 18 minutes on two cores, and mismatch at all thirteen corners would take the budget to 71 minutes.
+     - serious
+     - Each search is one deck with one instance per candidate, refined once, and the mismatch rows name typ, slow and ss_cold.
+     - The characterisation step in doc/budget.rst, measured on two cores.
+   * - N2
+     - The up-shifter's rise at the slow view, 0.1 ns edge and 10 fF, is 2.41 ns from the operating point, 2.30 ns after a 20 or 40 ns hold and 1.46 ns after three cycles at 200 MHz, so a characteriser and a re-simulation that hold A for different times disagree by far more than 5%.
+     - blocking
+     - Every arc starts from the operating point with A at its starting level, as the arcs check of `signoff` does.
+     - views-4 of tests/views.test, the hold deck at every view of both cells, and the arcs check at all five views.
+   * - N3
+     - No single cold condition is the slowest for every arc, so one cold view leaves one arc faster than silicon.
+     - serious
+     - Two cold views, ss_cold and sf_cold_lo, each attached to its locked corner by name.
+     - The logic, liberty and arcs checks at all five views.
+   * - N4
+     - The down-shifter has no failing high-pulse width at slow transitions, so a constraint searched at max_transition has nothing that a re-simulation could confirm.
+     - serious
+     - min_pulse_width is a table over the transitions at which the search finds a failing width, and a cell that stores its state on CTRL and shows none stops the characteriser.
+     - char-18 and char-19 of tests/char.test. At every view the down-shifter's high-pulse table stops at 0.1 ns, because no high pulse fails at a 2.159 ns transition.
+   * - N6
+     - `signoff` does not simulate a pulse width on a cell whose output follows its input, and reports it as not simulated.
+     - serious
+     - The project's input_limits bench is the only judge of the input limits, and doc/characterisation.rst says so.
+     - views-5 and views-6 of tests/views.test for the stated figures. The extracted input_limits bench is pending.
+   * - N7
+     - `signoff` reads none of the level-shifter attributes, so a wrong type, range or related pin passes without a message.
+     - serious
+     - char/check.tcl checks every Liberty view against the cell table and the corners.
+     - tests/liberty.test, with a failing case for each wrong attribute, and views-1 of tests/views.test on the committed views.
+   * - K1
+     - One arcs deck of 9 slews, 9 loads and both edges takes 150 s on one core, which puts ten cells at five views near 40 minutes against a line of 10.
+     - blocking
+     - A 5 by 5 base grid with points added only where a table bends, a 100 ps step cap with tighter tolerances, and a search ceiling of 2.5 ns. The line is still not met, and signoff/pending holds the measured figure.
+     - The characterisation step in doc/budget.rst.
+   * - K2
+     - With the latch in the state that the pulse is meant to set, Y already sits at the far rail when the pulse begins, so the shortest pulse passes.
+     - blocking
+     - The latch starts in the state of A's starting level, which the pulse must overturn, and a pulse fails unless Y rests within 10% of its starting rail when the pulse begins.
+     - char-1 of tests/char.test and views-5 of tests/views.test.
+   * - K3
+     - A low pulse after a 0.5 ns high lead-in fails at every width up to 2 ns, and after a 5 ns lead-in it switches from about 0.5 ns, because CTRL charges during the lead-in.
+     - blocking
+     - Every search pulse follows a fixed 3 ns lead-in at A's starting level. The low-pulse limit holds for that sequence only, and the extracted input_limits bench must use the same one.
+     - views-5 of tests/views.test, whose own deck repeats the sequence.
+   * - K4
+     - The up-shifter's fall at sf_cold_lo takes 1.18 ns from the operating point but 0.81 ns after any hold of 10 to 40 ns, so two holds that agree do not show that the tables match the operating point.
+     - serious
+     - The holds are 20 and 40 ns, and the delay from the operating point must be no faster than the longer hold.
+     - views-4 of tests/views.test and char-23 of tests/char.test.
+   * - K5
+     - The up-shifter's rise at the slow view is 2.41 ns at a 0.1 ns edge but 2.51 ns at 0.29 ns, the middle of a grid that runs to 4.5 ns, so the half-period verdict would follow the grid.
+     - serious
+     - The grid's middle slew is the stated 0.1 ns edge, and the verdict reads the entry at 0.1 ns and 10 fF. A min_pulse_width above the half period at 0.1 ns or faster is a miss too.
+     - char-21 and char-22 of tests/char.test, and the listed miss char:min_pulse_width:glean_lsup_ss_x1/slow.
+   * - K6
+     - A stated limit taken from the first failing edge less 10% can lie above the last passing edge when the refinement is coarse.
+     - serious
+     - The stated max_transition is the last passing refined edge less 10%.
+     - char-14 to char-16 of tests/char.test, and views-6 of tests/views.test.
+   * - K7
+     - The up-shifter draws 143 to 488 fJ from VDDH in a fall over windows of 1 to 20 ns, and its A capacitance moves from 38 to 108 fF with the input slew.
+     - serious
+     - Energy and charge are integrated over the whole run, 20 ns past the slowest ramp, less leakage. Capacitance is taken at the stated 0.1 ns edge and 10 fF.
+     - The capacitance and energy items of the arcs check at all five views.
+   * - K8
+     - A run cut short by its point count still measures what it has.
+     - serious
+     - Every deck prints its last instant beside its stop time, and a run that ends short fails.
+     - char-25 of tests/char.test.
+   * - K9
+     - Energies per supply pin are near zero on the rail that only biases a well.
+     - minor
+     - None. The arcs check compares the rise and fall energy summed over every supply.
+     - The energy items of the arcs check.
+   * - K10
+     - Direction, type and rails are separate columns of the cell table, so a row with A on the wrong rail would drive the Liberty and satisfy its check alike.
+     - serious
+     - The table refuses a type or rails that do not suit the direction, and the configuration's levels must name the table's rails.
+     - library-2, library-3 and library-8 of tests/library.test.
+   * - K11
+     - A table can bend between its points, and A's own leakage has no pin group in Liberty.
+     - minor
+     - A point where a table bends by more than 5% gets the midpoints of both its intervals as whole rows or columns, in one pass. The power drawn through A is counted in the leakage group of A's rail, which is zero with A low.
+     - The arcs check's bend items and its leakage items at all five views.
+   * - K12
+     - With 50 instances in one deck, the operating point of the up-shifter at ss_cold failed its gmin and source stepping, and ngspice's transient fallback left charging currents that gave a leakage of minus 0.43 uW against 0.59 pW.
+     - serious
+     - Every deck solves with KLU, and a run whose log shows the fallback fails.
+     - char-25 of tests/char.test, and the leakage items of the arcs check at ss_cold.
+
