@@ -1,8 +1,8 @@
 namespace eval glean::library {
     variable columns {name direction type function pins stored held_high held_low mismatch vdd_pa vddh_pa a_pa}
 
-    # held_high and held_low give the latch nodes at rest with A high and with A low, each at
-    # its rail; the input-limit searches start a cell from the other state
+    # held_high and held_low give the latch nodes at rest with A high and with A low, each at its
+    # rail, and an input-limit search starts the latch at rest for A's level before the pulse
     variable cells {
         {name glean_lsup_ss_x1 direction up type LH function A stored 1
             pins {A {input VDD} Y {output VDDH}}

@@ -62,7 +62,7 @@ proc glean::char::prepare_run {folder text netlist corner} {
     spill [file join $folder dut.cir] $netlist
 }
 
-# Every deck must run and print every figure; a miss here stops the characteriser.
+# one stage of decks
 proc glean::char::run_stage {runs jobs} {
     if {[llength $runs] == 0} { return {} }
     set folders [lmap run $runs {dict get $run folder}]
@@ -116,7 +116,7 @@ proc glean::char::edge_pulses {slews} {
     return $pulses
 }
 
-# Both polarities must pass for an edge to pass.
+# edge verdicts of both polarities
 proc glean::char::edge_verdicts {slews verdicts} {
     set count [llength $slews]
     set passes {}
@@ -314,7 +314,7 @@ proc glean::char::hold_values {map figures deck} {
     return $values
 }
 
-# The two holds must agree, or no hold is long enough to call the cell settled.
+# agreement of the two holds
 proc glean::char::hold_verdict {values} {
     variable holds
     variable hold_share
@@ -364,7 +364,7 @@ proc glean::char::product {slews loads} {
     return $points
 }
 
-# Each bending point gets the midpoints of both its intervals, once, on its own axis.
+# points added at bends
 proc glean::char::added_points {slews loads arcs} {
     set added_slews {}
     set added_loads {}
@@ -433,6 +433,12 @@ proc glean::char::characterise {names views jobs_count} {
     variable half_period_ns
 
     set corners [glean::sizing::read_corners [file join $root signoff glean.limits.toml]]
+    foreach name $names { glean::library::find $name }
+
+    # views list cells in the order of the table, whatever the order of the command line
+    set names [lmap record [glean::library::cells] {
+        expr {[dict get $record name] in $names ? [dict get $record name] : [continue]}
+    }]
     set jobs {}
     foreach name $names {
         set cell [glean::library::find $name]

@@ -55,7 +55,7 @@ proc glean::char::output_pin {cell} {
     error "cell [dict get $cell name] has no output"
 }
 
-# Side inputs are held at the level that lets A through, found from the function.
+# side input levels
 proc glean::char::side_levels {cell} {
     set sides {}
     dict for {pin kind} [dict get $cell pins] {
@@ -254,8 +254,7 @@ proc glean::char::pulse_deck {cell ports view corner kind pulses} {
     return [deck $cell $view $kind $body $initial {} $saves $measures $step_ps [expr {$stop + $tail_ns}]]
 }
 
-# Delays at the stated edge and load from the operating point, after the opposite edge and a
-# hold of each length, and after three cycles at 200 MHz. Tables use the first.
+# settled, held and toggling delays
 proc glean::char::hold_deck {cell ports view corner holds} {
     variable start_ns
     variable settle_ns

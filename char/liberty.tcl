@@ -19,7 +19,7 @@ proc glean::char::table {indent name template rows} {
     return [join $lines \n]
 }
 
-# A table of one figure over the grid, one row a slew.
+# one figure over the grid
 proc glean::char::grid_rows {result edge key} {
     set rows {}
     foreach slew [dict get $result slews] {
@@ -178,7 +178,7 @@ proc glean::char::liberty {library view corner ranges results} {
     return "[join $lines \n]\n"
 }
 
-# Verilog from the typical view, at the middle slew of its grid and the stated load
+# verilog
 
 proc glean::char::verilog_delays {result load} {
     set slews [dict get $result slews]

@@ -17,8 +17,7 @@ proc glean::char::figure {figures name deck} {
     return $value
 }
 
-# A pulse passes when Y rests at the level before it, reaches 90% of its swing, and is back
-# within 10% when judged.
+# pulse verdict
 proc glean::char::pulse_passes {polarity y_rail pre peak end} {
     set low [expr {0.1 * $y_rail}]
     set high [expr {0.9 * $y_rail}]
@@ -48,7 +47,7 @@ proc glean::char::passing_run {candidates passes} {
     return $last
 }
 
-# The smallest width from which every wider candidate passes; -1 when the widest fails.
+# passing tail of widths
 proc glean::char::passing_tail {candidates passes} {
     set reversed [passing_run [lreverse [lmap value $candidates {expr {-$value}}]] [lreverse $passes]]
     if {$reversed < 0} { return -1 }
@@ -92,8 +91,7 @@ proc glean::char::round_ns {value} {
     return [format %.4g $value]
 }
 
-# A point bends a table when the straight line between its neighbours misses it by more than
-# 5% or 2 ps. Returns the interior indices of one row or column that bend.
+# bends past 5% and 2 ps
 proc glean::char::bends {axis values} {
     variable bend_share
     variable bend_ps

@@ -26,7 +26,7 @@ fs_hot_lo    fs      1.08 V 3.60 V 125 C        supplies split apart, cross corn
 fs_hot_hi    fs      1.32 V 3.00 V 125 C        supplies split the other way
 ============ ======= ====== ====== ============ ==========================================
 
-The Liberty views are typ, slow and fast, and a fourth cold view at the slower of ss_cold and sf_cold_lo, because the kit's own sg13g2_LevelUp is slower at sf, -40 C, 1.08 V and 3.60 V than at the slow view's condition. The Liberty views belong to the characterisation, which is not built yet.
+The Liberty views are typ, slow, fast, ss_cold and sf_cold_lo. Both cold views exist because no single cold condition is the slowest for every arc: the kit's own sg13g2_LevelUp is slower at sf_cold_lo than at the slow view, the down-shifter's rise is slowest at ss_cold, and the up-shifter's fall at sf_cold_lo. The characterisation describes the views and their input limits.
 
 Operating point
 ---------------

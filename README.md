@@ -6,11 +6,11 @@ GLEAN is a library of level-shifter cells for the IHP SG13G2 process, moving log
 
 | cell | direction | topology | state |
 |---|---|---|---|
-| glean_lsdn_ss_x1 | 3.3 V to 1.2 V | reproduced single-supply shifter, supplied from VDD | drawn, signed off in CI |
-| glean_lsup_ss_x1 | 1.2 V to 3.3 V | reproduced single-supply shifter, supplied from VDDH | drawn, signed off in CI |
+| glean_lsdn_ss_x1 | 3.3 V to 1.2 V | reproduced single-supply shifter, supplied from VDD | drawn and characterised, checked by `signoff` in CI |
+| glean_lsup_ss_x1 | 1.2 V to 3.3 V | reproduced single-supply shifter, supplied from VDDH | drawn and characterised, checked by `signoff` in CI |
 | glean_lsup_cc_x1, glean_lsdn_hvinv_x1, glean_lsdn_ss_iso_x1, glean_lsup_mc_x1, glean_lsup_hsls_x1, glean_lsdn_hsls_x1, glean_lsup_ss_x2, glean_lsdn_ss_x2 | | | not built yet, listed in signoff/pending |
 
-Every cell is non-inverting (Y = A). The folder doc/ holds the specification with its ports, levels and limits, the cell template, the schematic study, the design review and the CI budget.
+Every cell is non-inverting (Y = A). The folder doc/ holds the specification with its ports, levels and limits, the cell template, the characterisation, the schematic study, the design review and the CI budget.
 
 ## Tools
 
@@ -22,10 +22,12 @@ On a fresh machine, two commands are needed.
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell with Magic, writes GDS and LEF, and extracts the netlists that the benches simulate |
+| `make` | draws every cell with Magic, writes GDS and LEF, extracts the netlists that the benches simulate, and characterises the drawn cells into Liberty and Verilog under build/ |
 | `make test` | runs the project's own tests, then `signoff run signoff/glean.toml` |
 
-`make test` fails when either part fails. Its own tests are the tcltest files under tests/, the kit DRC of every drawn cell beside kit cells and stacked across a shared VSS rail (`make arrange`), and then the sign-off run. `.ci/run` installs the system packages, calls `make test` and prints signoff/pending.
+`make test` fails when either part fails. Its own tests are the tcltest files under tests/, the kit DRC of every drawn cell beside kit cells and stacked across a shared VSS rail (`make arrange`), and then the sign-off run, which needs the characterisation first. `.ci/run` installs the system packages, calls `make test` and prints signoff/pending.
+
+`make lib-update` copies the Liberty views and Verilog models that `make` wrote into lib/ and verilog/ and checks their level-shifter attributes against the cell table. The sign-off run compares the committed views with a fresh characterisation, so the two must be updated together.
 
 `make study` reruns the schematic gates of the study at every corner and rewrites the tables under sizing/results/. It is not part of `make test`, because the gates are a design step and take about twenty minutes on eight cores.
 
@@ -33,8 +35,10 @@ On a fresh machine, two commands are needed.
 
 | folder | contents |
 |---|---|
-| cells/ | one folder for each cell with its hand-written CDL and its Magic layout script, the shared template procedures, and the script that builds one cell |
+| cells/ | one folder for each cell with its hand-written CDL and its Magic layout script, the cell table, the shared template procedures, and the script that builds one cell |
 | lef/ | the site and one LEF for each cell, written by Magic from the layout |
+| char/ | the characteriser and the check of the Liberty views against the cell table |
+| lib/, verilog/ | the five Liberty views and one Verilog model for each drawn cell, written by the characteriser |
 | benches/ | ngspice benches that `signoff` runs on the extracted netlists |
 | sizing/ | schematic gate benches and the runner that writes the tables of the study |
 | signoff/ | the specification's limits, the library configuration and the pending list |
