@@ -51,18 +51,25 @@ proc glean::library::fail {name message} {
     error "cell $name: $message"
 }
 
+proc glean::library::record {kind row keys} {
+    if {[catch {llength $row} count] || $count % 2} {
+        error "$kind row is not a list of names and values: $row"
+    }
+    set record [dict create]
+    foreach {key value} $row {
+        if {$key ni $keys} { error "$kind row has an unknown column '$key': $row" }
+        if {[dict exists $record $key]} { error "$kind row gives '$key' twice: $row" }
+        dict set record $key $value
+    }
+    foreach key $keys {
+        if {![dict exists $record $key]} { error "$kind row has no '$key': $row" }
+    }
+    return $record
+}
+
 proc glean::library::cell {row} {
     variable columns
-    if {[catch {llength $row} count] || $count % 2} { error "cell row is not a list of names and values: $row" }
-    set cell [dict create]
-    foreach {key value} $row {
-        if {$key ni $columns} { error "cell row has an unknown column '$key': $row" }
-        if {[dict exists $cell $key]} { error "cell row gives '$key' twice: $row" }
-        dict set cell $key $value
-    }
-    foreach key $columns {
-        if {![dict exists $cell $key]} { error "cell row has no '$key': $row" }
-    }
+    set cell [record cell $row $columns]
 
     set name [dict get $cell name]
     if {![regexp {^glean_[a-z0-9_]+$} $name]} { error "cell row: '$name' is not a glean_ name" }

@@ -272,8 +272,7 @@ proc glean::char::width_found {job searches refined figures} {
 
 proc glean::char::arc_values {job map figures deck} {
     fields $job cell view corner ports
-    set a_rail [rail_volts $corner [pin_rail $cell A]]
-    set y_rail [rail_volts $corner [pin_rail $cell [output_pin $cell]]]
+    lassign [rails $cell $corner] a_rail y_rail
     set y_supply [pin_rail $cell [output_pin $cell]]
     set a_supply [pin_rail $cell A]
     set arcs {}
@@ -418,7 +417,7 @@ proc glean::char::supply_ranges {corners} {
     set ranges {}
     foreach {rail key} {VDD vdd VDDH vddh} {
         set values [lmap corner $corners {dict get $corner $key}]
-        dict set ranges $rail [list [least $values] [greatest $values]]
+        dict set ranges $rail [list [glean::sizing::worst $values min] [glean::sizing::worst $values max]]
     }
     return $ranges
 }

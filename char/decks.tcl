@@ -48,6 +48,10 @@ proc glean::char::pin_rail {cell pin} {
     return [lindex [dict get $cell pins $pin] 1]
 }
 
+proc glean::char::rails {cell corner} {
+    return [list [rail_volts $corner [pin_rail $cell A]] [rail_volts $corner [pin_rail $cell [output_pin $cell]]]]
+}
+
 proc glean::char::output_pin {cell} {
     dict for {pin kind} [dict get $cell pins] {
         if {[lindex $kind 0] eq "output"} { return $pin }
@@ -139,8 +143,7 @@ proc glean::char::arcs_deck {cell ports view corner points} {
     variable arc_options
     variable tail_ns
 
-    set a_rail [rail_volts $corner [pin_rail $cell A]]
-    set y_rail [rail_volts $corner [pin_rail $cell [output_pin $cell]]]
+    lassign [rails $cell $corner] a_rail y_rail
     if {[llength $points] == 0} { error "an arcs deck of [dict get $cell name] has no point" }
     set ramp_max [expr {[tcl::mathfunc::max {*}[lmap point $points {lindex $point 0}]] / 0.6}]
     set stop [expr {$start_ns + $ramp_max + $settle_ns}]
@@ -211,8 +214,7 @@ proc glean::char::pulse_deck {cell ports view corner kind pulses} {
     variable step_ps
     variable tail_ns
 
-    set a_rail [rail_volts $corner [pin_rail $cell A]]
-    set y_rail [rail_volts $corner [pin_rail $cell [output_pin $cell]]]
+    lassign [rails $cell $corner] a_rail y_rail
     set body {}
     set initial {}
     set measures {}
@@ -265,8 +267,7 @@ proc glean::char::hold_deck {cell ports view corner holds} {
     variable stated_load
     variable half_period_ns
 
-    set a_rail [rail_volts $corner [pin_rail $cell A]]
-    set y_rail [rail_volts $corner [pin_rail $cell [output_pin $cell]]]
+    lassign [rails $cell $corner] a_rail y_rail
     set ramp [expr {$stated_slew / 0.6}]
     set half_period $half_period_ns
     set longest [tcl::mathfunc::max [expr {6 * $half_period}] {*}$holds]

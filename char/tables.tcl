@@ -63,28 +63,6 @@ proc glean::char::between {low high count} {
     return $points
 }
 
-# the worst of a figure over several values
-
-proc glean::char::greatest {values} {
-    if {[llength $values] == 0} { error "no value to take the greatest of" }
-    set pick [lindex $values 0]
-    foreach value $values {
-        if {![string is double -strict $value]} { error "not a number: $value" }
-        if {$value > $pick} { set pick $value }
-    }
-    return $pick
-}
-
-proc glean::char::least {values} {
-    if {[llength $values] == 0} { error "no value to take the least of" }
-    set pick [lindex $values 0]
-    foreach value $values {
-        if {![string is double -strict $value]} { error "not a number: $value" }
-        if {$value < $pick} { set pick $value }
-    }
-    return $pick
-}
-
 # grids
 
 proc glean::char::round_ns {value} {

@@ -84,22 +84,6 @@ namespace eval glean::limits {
 
 # row checks
 
-proc glean::limits::record {kind row keys} {
-    if {[catch {llength $row} count] || $count % 2} {
-        error "$kind row is not a list of names and values: $row"
-    }
-    set record [dict create]
-    foreach {key value} $row {
-        if {$key ni $keys} { error "$kind row has an unknown column '$key': $row" }
-        if {[dict exists $record $key]} { error "$kind row gives '$key' twice: $row" }
-        dict set record $key $value
-    }
-    foreach key $keys {
-        if {![dict exists $record $key]} { error "$kind row has no '$key': $row" }
-    }
-    return $record
-}
-
 # Tcl takes NaN, 0x10 and 010 (octal) as numbers, so only plain decimals are read.
 proc glean::limits::decimal {value} {
     regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?$} $value
@@ -127,7 +111,7 @@ proc glean::limits::corner {row} {
     variable vddh_range
     variable temp_range
 
-    set corner [record corner $row {name process vdd vddh temp}]
+    set corner [glean::library::record corner $row {name process vdd vddh temp}]
     identifier corner $corner name
     if {[dict get $corner process] ni $processes} {
         error "corner [dict get $corner name]: process '[dict get $corner process]' is not one of $processes"
@@ -169,7 +153,7 @@ proc glean::limits::bound {kind record} {
 }
 
 proc glean::limits::row {row} {
-    set spec [record spec $row {bench figure bound value unit scope about}]
+    set spec [glean::library::record spec $row {bench figure bound value unit scope about}]
     identifier spec $spec bench
     identifier spec $spec figure
     bound spec $spec
@@ -206,7 +190,7 @@ proc glean::limits::tables {} {
     unique cell [lmap record $cell_records {dict get $record name}]
     unique figure [lmap record $row_records {string cat [dict get $record bench] . [dict get $record figure]}]
 
-    set study [record mismatch $mismatch {bound value about corners reason}]
+    set study [glean::library::record mismatch $mismatch {bound value about corners reason}]
     bound mismatch [dict merge $study {figure yield}]
     if {[llength [dict get $study corners]] == 0} { error "mismatch names no corner" }
     unique "mismatch corner" [dict get $study corners]

@@ -81,13 +81,15 @@ test char-5 {the refinement lies strictly between its bounds} -body {
     lmap value [glean::char::between 0.4 0.8 4] {format %.2f $value}
 } -result {0.48 0.56 0.64 0.72}
 
-test char-6 {greatest and least pick the same value from either order} -body {
-    list [glean::char::greatest {1.1 3.6 2.0}] [glean::char::greatest {2.0 3.6 1.1}] \
-        [glean::char::least {3.0 1.08 2.0}] [glean::char::least {2.0 1.08 3.0}]
-} -result {3.6 3.6 1.08 1.08}
+test char-6 {supply ranges pick the lowest and highest of unequal values in either order} -body {
+    set low {name low process tt vdd 1.10 vddh 3.00 temp 25}
+    set high {name high process tt vdd 1.30 vddh 3.50 temp 25}
+    list [glean::char::supply_ranges [list $low $high]] [glean::char::supply_ranges [list $high $low]]
+} -result {{VDD {1.10 1.30} VDDH {3.00 3.50}} {VDD {1.10 1.30} VDDH {3.00 3.50}}}
 
-test char-7 {a pick over nothing or over a word fails} -body {
-    list [catch {glean::char::greatest {}}] [catch {glean::char::least {1 high}}]
+test char-7 {a supply range over no corner or a garbled supply fails} -body {
+    list [catch {glean::char::supply_ranges {}}] \
+        [catch {glean::char::supply_ranges {{name bad process tt vdd 1,2 vddh 3.30 temp 25}}}]
 } -result {1 1}
 
 test char-8 {supply ranges do not depend on the order of the corners} -body {
