@@ -202,7 +202,7 @@ proc glean::char::edge_refine {job figures} {
 
 proc glean::char::edge_found {job low slews figures} {
     if {[llength $slews] == 0} { return $low }
-    fields $job cell view corner ports
+    fields $job cell corner
     set deck [deck_folder $job edge_refine]
     set passes [edge_verdicts $slews [pulse_verdicts $cell $corner [edge_pulses $slews] $figures $deck]]
     set last [passing_run $slews $passes]
@@ -243,7 +243,7 @@ proc glean::char::width_refine {job slews figures} {
 
 proc glean::char::width_found {job searches refined figures} {
     variable margin
-    fields $job cell view corner ports
+    fields $job cell corner
     set deck [deck_folder $job width_refine]
     set verdicts {}
     if {[llength $refined] > 0} { set verdicts [pulse_verdicts $cell $corner $refined $figures $deck] }
@@ -271,10 +271,10 @@ proc glean::char::width_found {job searches refined figures} {
 # arcs and the points added where a table bends
 
 proc glean::char::arc_values {job map figures deck} {
-    fields $job cell view corner ports
+    fields $job cell corner
     lassign [rails $cell $corner] a_rail y_rail
     set y_supply [pin_rail $cell [output_pin $cell]]
-    set a_supply [pin_rail $cell A]
+    set span [figure $figures span $deck]
     set arcs {}
     dict for {index point} $map {
         lassign [dict values $point] edge slew load
@@ -283,7 +283,6 @@ proc glean::char::arc_values {job map figures deck} {
         }
         set done [expr {$edge eq "rise" ? $final >= 0.9 * $y_rail : $final <= 0.1 * $y_rail}]
         if {!$done} { error "$deck: Y of instance $index has not settled by the end of the run" }
-        set span [stop_of $job $deck $figures]
         set energy [dict create VDD [expr {-[dict get $corner vdd] * ($qvdd - $ivdd * $span)}] \
             VDDH [expr {-[dict get $corner vddh] * ($qvddh - $ivddh * $span)}]]
         if {$edge eq "rise"} {
@@ -328,15 +327,7 @@ proc glean::char::hold_verdict {values} {
     return $problems
 }
 
-proc glean::char::stop_of {job deck figures} {
-    return [figure $figures span $deck]
-}
 
-proc glean::char::arcs_run {job slews loads deck} {
-    fields $job cell view corner ports
-    lassign [arcs_deck $cell $ports $view $corner $slews $loads] text map
-    return [list [run_of $job $deck $text] $map]
-}
 
 # The middle slew is the stated 0.1 ns edge, so the Verilog delays and the half-period verdict
 # read a grid point.
@@ -426,10 +417,8 @@ proc glean::char::characterise {names views jobs_count} {
     variable root
     variable holds
     variable margin
-    variable first_slew
     variable loads
     variable stated_load
-    variable half_period_ns
 
     set corners [glean::sizing::read_corners [file join $root signoff glean.limits.toml]]
     foreach name $names { glean::library::find $name }

@@ -102,7 +102,7 @@ glean_lsdn_ss_x1  sf_cold_lo   0.9167 at 0.02, 0.9533 at 0.1          0.3117 at 
 
 No high pulse of the down-shifter fails at a 2.159 ns transition at any view, so its high-pulse tables stop at 0.1 ns.
 
-The hold deck of the same run gives the delays at a 0.1 ns edge into 10 fF, in ns. The first column is the table's figure.
+The hold deck of the same run gives the delays at a 0.1 ns edge into 10 fF, in ns. Its first column measures again the state that the tables use.
 
 ================= ============ ====== ================ ================ =====================
 Cell              View         Edge   Operating point  After 40 ns hold After three cycles
