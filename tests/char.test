@@ -44,6 +44,14 @@ proc keys_of {misses} {
     lmap miss $misses {lindex $miss 0}
 }
 
+# a run folder holding one of the logs under tests/cases/char/runs
+proc run_case {name} {
+    global cases
+    set folder [makeDirectory run_$name]
+    file copy -force [file join $cases runs $name.txt] [file join $folder run.log]
+    return $folder
+}
+
 test char-1 {a pulse passes at 10% and 90% of the rail and fails just past them} -body {
     list [glean::char::pulse_passes high 1.2 0.12 1.08 0.12] \
         [glean::char::pulse_passes high 1.2 0.1201 1.08 0.12] \
@@ -217,13 +225,13 @@ test char-24 {the judge counts misses missing from the pending list} -setup {
 
 test char-25 {a run whose measure missed, whose operating point failed or that stopped short fails} -body {
     lmap name {measure_missed operating_point cut_short} {
-        catch {glean::char::read_folder [file join $cases runs $name]} message
+        catch {glean::char::read_folder [run_case $name]} message
         set message
     }
 } -match regexp -result {{.*measure m_out_3 found no value.*} {.*operating point did not converge.*} {.*short of its stop.*}}
 
 test char-26 {a complete run is read} -body {
-    dict get [glean::char::read_folder [file join $cases runs complete]] out_1
+    dict get [glean::char::read_folder [run_case complete]] out_1
 } -result 1.2e-09
 
 test char-27 {view names carry the supplies and temperature of the corner} -body {
