@@ -12,7 +12,7 @@ namespace eval glean::char {
     variable settle_ns 20
 
     # a 100 ps step cap with these tolerances keeps delays within 0.2% and slews within 2.6% of a
-    # 2 ps step, at a quarter of its run time
+    # 2 ps step on the up-shifter's slow deck, in about an eighth of its run time
     variable arc_options {reltol=1e-4 trtol=1}
 
     # ngspice may end a hair short of its stop time, so a run goes on past the last measured instant

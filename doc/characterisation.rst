@@ -42,7 +42,7 @@ width_refine    the narrowest pulse, between the widest failure      4
                 and the next pass
 =============== ==================================================== =============
 
-Every deck is solved with KLU. With 50 instances the operating point at ss_cold fails gmin and source stepping otherwise, and ngspice's transient fallback leaves charging currents that show up as leakage, so a run whose log shows that fallback fails. The step is capped at 100 ps with a relative tolerance of 1e-4 and a truncation tolerance of 1 in the arcs and hold decks. On the up-shifter's slow deck this kept every delay within 0.2% and every slew within 2.6% of a 2 ps step, in a quarter of its time. Every deck prints its last instant beside its stop time, and a run that ended short fails. A measure that is missing or is no number stops the characteriser with the deck's folder.
+Every deck is solved with KLU. With 50 instances the operating point at ss_cold fails gmin and source stepping otherwise, and ngspice's transient fallback leaves charging currents that show up as leakage, so a run whose log shows that fallback fails. The step is capped at 100 ps with a relative tolerance of 1e-4 and a truncation tolerance of 1 in the arcs and hold decks. In a comparison on the up-shifter's slow arcs deck, made before KLU was added, this kept every delay within 0.2% and every slew within 2.6% of a run with a 2 ps step, in about an eighth of its time. Every deck prints its last instant beside its stop time, and a run that ended short fails. A measure that is missing or is no number stops the characteriser with the deck's folder.
 
 Arcs
 ----
