@@ -93,7 +93,7 @@ proc glean::char::read_folder {folder} {
 # searches
 
 proc glean::char::pulse_verdicts {cell corner pulses figures deck} {
-    set y_rail [rail_volts $corner [pin_rail $cell [output_pin $cell]]]
+    set y_rail [lindex [rails $cell $corner] 1]
     set verdicts {}
     set index 0
     foreach pulse $pulses {
