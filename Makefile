@@ -9,14 +9,14 @@ EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 CHAR_SOURCES := char/char.tcl char/decks.tcl char/tables.tcl char/liberty.tcl cells/library.tcl sizing/runner.tcl \
 	signoff/glean.limits.toml $(DRAWN:%=lef/%.lef)
 
-.PHONY: all layout extract lef-update lib lib-update study test unit arrange signoff clean
+.PHONY: all layout extract lef-update lib lib-update block block-check study test unit arrange signoff clean
 .DELETE_ON_ERROR:
 
 # the layout build deletes its own targets under the cell's lock, and make must not delete
 # a GDS or LEF that a concurrent build of the cell has just written
 .PRECIOUS: build/gds/%.gds build/lef/%.lef
 
-all: layout extract lib
+all: layout extract lib block
 
 layout: $(GDS)
 
@@ -44,20 +44,49 @@ lib-update: build/char/summary.txt
 	cp build/verilog/*.v verilog/
 	tclsh char/check.tcl lib/*.lib
 
+NUM_CORES ?= $(shell nproc)
+BLOCK_SOURCES := $(wildcard block/*) cells/library.tcl lef/glean_site.lef $(DRAWN:%=lef/%.lef) \
+	lib/glean_typ_1p20V_3p30V_25C.lib lib/glean_slow_1p08V_3p00V_125C.lib lib/glean_fast_1p32V_3p60V_m40C.lib
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/glean_bank/base
+HIGH_VOLTAGE_PORTS := $(shell sed -n 's/^export HIGH_VOLTAGE_PORTS = //p' block/config.mk)
+
+block: build/block/figures.txt block-check
+
+# the flow's own make must not inherit this one's flags and variables
+build/block/6_final.odb: $(GDS) $(BLOCK_SOURCES)
+	yosys -q -p "read_verilog block/glean_bank.v"
+	rm -rf build/block
+	mkdir -p build/block
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk GLEAN_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block \
+		NUM_CORES=$(NUM_CORES) > build/block/flow.log 2>&1 || { tail -40 build/block/flow.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_RESULTS)/6_final.spef \
+		$(BLOCK_RESULTS)/6_final.v build/block/
+	cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
+
+build/block/figures.txt: build/block/6_final.odb block/figures.tcl
+	BLOCK_FOLDER=build/block openroad -no_init -no_splash -exit block/figures.tcl > $@.new
+	mv $@.new $@
+	cat $@
+
+block-check: build/block/6_final.odb
+	BLOCK_ODB=build/block/6_final.odb HIGH_VOLTAGE_PORTS='$(HIGH_VOLTAGE_PORTS)' \
+		openroad -no_init -no_splash -exit block/check.tcl
+
 study:
 	tclsh sizing/gates.tcl
 
-# the views tests simulate the extracted netlists
-unit: extract
+# the views tests simulate the extracted netlists, and the bank tests read the routed block
+unit: extract block
 	tclsh tests/all.tcl
 
 arrange: layout
 	$(PYTHON_EXE) tests/arrange_drc.py --run-dir build/arrange $(GDS)
 
-signoff: layout lib
+signoff: layout lib block
 	signoff run $(CONFIG)
 
-test: unit arrange signoff
+test: unit arrange block signoff
 
 clean:
 	rm -rf build
