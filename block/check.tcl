@@ -5,6 +5,10 @@ source [file join [file dirname $block_folder] cells library.tcl]
 namespace eval glean::check_block {
     variable faults {}
     variable dbu 1000
+    variable table [dict create]
+    foreach record [glean::library::cells] {
+        dict set table [dict get $record name] [dict get $record pins]
+    }
 }
 
 proc glean::check_block::fault {text} {
@@ -14,9 +18,8 @@ proc glean::check_block::fault {text} {
 }
 
 proc glean::check_block::pins {master} {
-    foreach row $::glean::library::cells {
-        if {[dict get $row name] eq $master} { return [dict get $row pins] }
-    }
+    variable table
+    if {[dict exists $table $master]} { return [dict get $table $master] }
     return {}
 }
 

@@ -4,13 +4,6 @@ source [file join [file dirname $block_folder] cells library.tcl]
 
 namespace eval glean::place {}
 
-proc glean::place::direction {master} {
-    foreach row $::glean::library::cells {
-        if {[dict get $row name] eq $master} { return [dict get $row direction] }
-    }
-    return {}
-}
-
 proc glean::place::run {columns} {
     set block [ord::get_db_block]
     set dbu [$block getDefUnits]
@@ -35,9 +28,7 @@ proc glean::place::run {columns} {
     foreach inst [$block getInsts] {
         set master [[$inst getMaster] getName]
         if {![string match glean_* $master]} { continue }
-        set direction [direction $master]
-        if {$direction eq ""} { error "[$inst getName]: $master is not in the cell table" }
-        dict lappend groups $direction $inst
+        dict lappend groups [dict get [glean::library::find $master] direction] $inst
     }
 
     foreach {direction offset} $columns {

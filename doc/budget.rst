@@ -34,9 +34,14 @@ Characterisation
 
 The CI budget allows 10 minutes for ten cells at five views. Scaled from the two cells, ten would take about 1,900 s, or 32 minutes, which misses that line and would take the whole budget to about 70 minutes against 60. signoff/pending holds the miss as budget:characterisation.
 
+Register bank
+-------------
+
+``make block`` builds glean_bank through OpenROAD-flow-scripts, writes its figures and runs the block check. With the sources of commit 79502db, pinned to two cores by ``taskset`` with NUM_CORES=2, it took 94 s against the 3 minutes that the budget allows. The routed check of ``signoff`` alone, run with ``--only routed`` on two cores on a bank built the same way, took 27 s for the kit's DRC and LVS of the merged GDS. Inside the whole sign-off run of the CI run below it took 62 s, beside the other checks. The bank tests of ``make unit`` read the routed bank in about 1 s, and the block check's own tests take about 10 s.
+
 Whole run
 ---------
 
-A run of ``.ci/run`` on a clean clone of commit 44684b7, pinned to two cores with CI set, an empty HOME folder and the system packages already installed, took 1,005 s, under 17 minutes. It holds the own tests, the arrangement DRC, the characterisation above and the sign-off run.
+A run of ``.ci/run`` on a clean clone of commit 79502db, pinned to two cores by ``taskset -c 0,1`` with CI set, an empty HOME folder and the system packages already installed, ran ``make test`` in 1,044 s, under 18 minutes. It holds the own tests, the register bank, the arrangement DRC, the characterisation above and the sign-off run. The run before the bank, on commit 44684b7, took 1,005 s.
 
-Most of the remaining budget belongs to parts that are not built yet: the routed block, the other eight cells and the mismatch study. Each part measures its own step on two cores when it lands.
+Most of the remaining budget belongs to parts that are not built yet: the other eight cells and the mismatch study. Each part measures its own step on two cores when it lands.

@@ -58,7 +58,7 @@ These findings were raised against the plan before any cell was drawn.
      - The flow puts 1.2 V buffers on 3.3 V ports, and DRC and LVS of the routed block still pass.
      - serious
      - DONT_BUFFER_PORTS and dont_touch on the nets between ports and shifters.
-     - The port-net check on 6_final.odb belongs to the block, which is pending.
+     - The port rule of the block check on 6_final.odb (doc/block.rst), with the buffer case block-2 of tests/block.test.
    * - DR9
      - Islands 0.78 um apart across a shared VSS rail break NW.b1 when two cells are stacked.
      - serious
@@ -378,3 +378,93 @@ N1 to N7 were raised against the revised plan before the characteriser was writt
      - Every deck solves with KLU, and a run whose log shows the fallback fails.
      - char-25 of tests/char.test, and the leakage items of the arcs check at ss_cold.
 
+
+Findings on the register bank
+-----------------------------
+
+P1, P2 and N5 were raised by the probe and the review of the revised plan, before the bank was built. B1 to B10 were raised against the bank's own plan by a review with short OpenROAD runs on small floorplans, before its scripts were written. B11 and B12 came out of the first flow runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - P1
+     - A vertical Metal2 VDDH strap over a column of shifters fails check_placement with DPL-0010 and DPL-0033, because the detailed placer marks Metal1 and Metal2 as used under a Metal1 signal pin. Without -skip_trim pdngen also removes such a strap as floating.
+     - blocking
+     - A Metal4 strap over each column, fed from the ring on TopMetal2, and a Via2 and Via3 stack onto each cell's Metal2 strip at three points, drawn after pdngen.
+     - The stack rule of the block check with block-6 to block-9, block-19 and block-20 of tests/block.test, and the routed DRC and LVS of ``signoff``.
+   * - P2
+     - A TopMetal1 VSS strap across a shifter put 2.2 um Metal2 pads 0.05 um from the end of the VDDH strip, and a strap over a cell body put a VDD pad across the cell's own Metal2, a short that DRC cannot see.
+     - serious
+     - Every GLEAN cell keeps 1.31 um from every VDD and VSS strap. block/place.tcl refuses a column that breaks this.
+     - The strap rule of the block check with block-10 to block-12, and block-23, block-28 and block-30 of tests/block.test.
+   * - N5
+     - The routed check requires every listed row cell in the block, and the bank holds two cells at its first landing.
+     - minor
+     - signoff/pending holds a routed row for each of the eight cells that are not drawn, and none for the two that the bank holds.
+     - signoff/pending against report.json, in the closing run of each part.
+   * - B1
+     - A column whose cells keep 1.62 um from a VDD strap has its Metal4 strap meet the ring under a TopMetal1 pad 1.9 um wide, which comes 1.15 um from the VDD strap crossing the ring, under the 1.64 um that TopMetal1 needs.
+     - serious
+     - Every VDDH strip keeps 2.59 um from every VDD and VSS strap, and block/place.tcl refuses a column that breaks this.
+     - block-29 of tests/block.test, and the routed DRC.
+   * - B2
+     - With VDDH as secondary power of the core domain, pdngen spaced the TopMetal1 straps by a third of the pitch, not the half that the placement assumed, so a column computed as clear could lie 0.2 um from a VSS strap.
+     - serious
+     - The straps name their nets and an explicit spacing, and block/vddh.tcl stops the flow when the straps that pdngen drew are not the ones that block/place.tcl kept the cells clear of.
+     - block-22 of tests/block.test, and the strap comparison in every ``make block``.
+   * - B3
+     - Pending rows written before the routed check has run may name items that it does not report, and a row that covers nothing fails the run.
+     - serious
+     - The rows name the items of a first run of the routed check, one for each undrawn cell.
+     - signoff/pending against report.json.
+   * - B4
+     - With three nets the ring needs 23.5 um between core and die, and a 20 um margin stops pdngen with PDN-0351.
+     - minor
+     - The core lies 30 um inside the die.
+     - The floorplan and power steps of ``make block``.
+   * - B5
+     - A Metal4 strap that stops short of the ring still passes a check that only looks for Metal4 over each Via3.
+     - minor
+     - The check joins touching VDDH shapes and requires each strap over a stack to reach a VDDH pin.
+     - block-20 of tests/block.test.
+   * - B6
+     - A check that walks only the port nets misses a GLEAN pin with no net, and a typing error in the netlist becomes an implicit wire that LVS accepts because the routed netlist agrees with the layout.
+     - minor
+     - The check walks every pin of every GLEAN cell and requires a driver or a load on each, and the netlist sets ``default_nettype none``, which Yosys enforces before the flow.
+     - block-5 and block-18 of tests/block.test.
+   * - B7
+     - The rows give only R0 and MX, and MX cannot show a wrong strip formula because the drop points are symmetric, so the scripts and the check could share one mistake for MY and R180.
+     - minor
+     - The fixture places cells in all four orientations with every coordinate written out, and the check requires each Via2 to lie within the cell's own VDDH Metal2.
+     - block-1, block-8 and block-25 of tests/block.test.
+   * - B8
+     - With WORK_HOME left at its default, the flow writes its results under the flow's own folder, where stale results can make the bank look up to date.
+     - minor
+     - The flow runs in build/block with WORK_HOME set there, and ``make block`` empties the folder first.
+     - ``make block`` on a clean clone in CI.
+   * - B9
+     - A glob for the cell LEFs reads the site LEF twice.
+     - minor
+     - The cell LEFs are listed by name after the site LEF.
+     - The floorplan step of ``make block``.
+   * - B10
+     - STA does not check the up-shifter's min_pulse_width on a data pin, up to 3.117 ns high at the slow view.
+     - minor
+     - None for the bank. A comes straight from a flip-flop and changes at most once in a 5 ns period.
+     - doc/block.rst, Constraints.
+   * - B11
+     - With the shifters marked dont_touch, global_connect skipped all their pins, so their supply pins stayed off the VDD, VSS and VDDH nets and the routed LVS failed with 248 schematic nets against 224.
+     - serious
+     - Only the nets of the 3.3 V ports are dont_touch.
+     - The supply rule of the block check with block-21 of tests/block.test, and the routed LVS.
+   * - B12
+     - A Metal3 pad drawn as a wire of its own over the up-shifter, whose A pin has Metal2, gave DPL-0010 in detailed placement.
+     - minor
+     - The Metal3 between the two cuts is the enclosure of a long Via2_XY_s.
+     - The detailed placement step of ``make block``.

@@ -14,7 +14,7 @@ Every cell is non-inverting (Y = A). The folder doc/ holds the specification wit
 
 ## Tools
 
-The build needs the tools of an IHP SG13G2 analog flow on PATH: Magic 8.3, ngspice 45, KLayout, Netgen, tclsh 8.6 with tcllib, GNU make, patch and flock, and the process kit under `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this machine, which judges what the build made. The last line of a `signoff run` is its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+The build needs the tools of an IHP SG13G2 analog flow on PATH: Magic 8.3, ngspice 45, KLayout, Netgen, tclsh 8.6 with tcllib, GNU make, patch and flock, and the process kit under `$PDK_ROOT/ihp-sg13g2`. The register bank needs OpenROAD, Yosys, GNU time and OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME`. It also needs `signoff`, the sign-off command of this machine, which judges what the build made. The last line of a `signoff run` is its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
 ## Use
 
@@ -22,12 +22,14 @@ On a fresh machine, two commands are needed.
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell with Magic, writes GDS and LEF, extracts the netlists that the benches simulate, and characterises the drawn cells into Liberty and Verilog under build/ |
+| `make` | draws every cell with Magic, writes GDS and LEF, extracts the netlists that the benches simulate, characterises the drawn cells into Liberty and Verilog, and places and routes the register bank glean_bank, all under build/ |
 | `make test` | runs the project's own tests, then `signoff run signoff/glean.toml` |
 
-`make test` fails when either part fails. Its own tests are the tcltest files under tests/, the kit DRC of every drawn cell beside kit cells and stacked across a shared VSS rail (`make arrange`), and then the sign-off run, which needs the characterisation first. `.ci/run` installs the system packages, calls `make test` and prints signoff/pending.
+`make test` fails when either part fails. Its own tests are the tcltest files under tests/, the kit DRC of every drawn cell beside kit cells and stacked across a shared VSS rail (`make arrange`), the register bank with its block check (`make block`), and then the sign-off run, which needs the characterisation and the routed bank first. `.ci/run` installs the system packages, calls `make test` and prints signoff/pending.
 
 `make lib-update` copies the Liberty views and Verilog models that `make` wrote into lib/ and verilog/ and checks their level-shifter attributes against the cell table. The sign-off run compares the committed views with a fresh characterisation, so the two must be updated together.
+
+`make block` builds glean_bank through OpenROAD-flow-scripts in build/block/ with NUM_CORES workers (the cores by default), writes its area and slack to build/block/figures.txt and runs the block check on the routed database. doc/block.rst describes the bank.
 
 `make study` reruns the schematic gates of the study at every corner and rewrites the tables under sizing/results/. It is not part of `make test`, because the gates are a design step and take about twenty minutes on eight cores.
 
@@ -40,7 +42,8 @@ On a fresh machine, two commands are needed.
 | char/ | the characteriser and the check of the Liberty views against the cell table |
 | lib/, verilog/ | the five Liberty views and one Verilog model for each drawn cell, written by the characteriser |
 | benches/ | ngspice benches that `signoff` runs on the extracted netlists |
+| block/ | the register bank glean_bank: netlist, constraints, flow configuration, placement and power scripts, and the block check |
 | sizing/ | schematic gate benches and the runner that writes the tables of the study |
 | signoff/ | the specification's limits, the library configuration and the pending list |
 | tests/ | tcltest files, own cases, fixtures and the planted faults |
-| doc/ | specification, template, study, review and CI budget |
+| doc/ | specification, template, characterisation, register bank, study, review and CI budget |
