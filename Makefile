@@ -45,7 +45,7 @@ lib-update: build/char/summary.txt
 	tclsh char/check.tcl lib/*.lib
 
 NUM_CORES ?= $(shell nproc)
-BLOCK_SOURCES := $(wildcard block/*) cells/library.tcl lef/glean_site.lef $(DRAWN:%=lef/%.lef) \
+BLOCK_SOURCES := $(filter-out block/check.tcl block/figures.tcl,$(wildcard block/*)) cells/library.tcl lef/glean_site.lef $(DRAWN:%=lef/%.lef) \
 	lib/glean_typ_1p20V_3p30V_25C.lib lib/glean_slow_1p08V_3p00V_125C.lib lib/glean_fast_1p32V_3p60V_m40C.lib
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/glean_bank/base
 HIGH_VOLTAGE_PORTS := $(shell sed -n 's/^export HIGH_VOLTAGE_PORTS = //p' block/config.mk)
