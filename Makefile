@@ -5,18 +5,20 @@ PYTHON_EXE ?= python3
 GDS := $(DRAWN:%=build/gds/%.gds)
 BUILT_LEF := $(DRAWN:%=build/lef/%.lef)
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+KIT_CELLS := sg13g2_LevelUp sg13g2_LevelDown
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 
 CHAR_SOURCES := char/char.tcl char/decks.tcl char/tables.tcl char/liberty.tcl cells/library.tcl sizing/runner.tcl \
 	signoff/glean.limits.toml $(DRAWN:%=lef/%.lef)
 
-.PHONY: all layout extract lef-update lib lib-update block block-check study test unit arrange signoff clean
+.PHONY: all layout extract kit lef-update lib lib-update block block-check study comparison test unit arrange signoff clean
 .DELETE_ON_ERROR:
 
 # the layout build deletes its own targets under the cell's lock, and make must not delete
 # a GDS or LEF that a concurrent build of the cell has just written
 .PRECIOUS: build/gds/%.gds build/lef/%.lef
 
-all: layout extract lib block
+all: layout extract kit lib block
 
 layout: $(GDS)
 
@@ -29,6 +31,12 @@ extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract $(CONFIG) $*
+
+kit: $(KIT_EXTRACTED)
+
+# the kit's comparison cells, which the toggle bench simulates beside the library's own
+$(KIT_EXTRACTED) &: signoff/kit.toml tests/fixtures/sg13g2_LevelDown.cdl
+	signoff extract signoff/kit.toml $(KIT_CELLS)
 
 lef-update: $(BUILT_LEF)
 	cp $(BUILT_LEF) lef/
@@ -76,14 +84,18 @@ block-check: build/block/6_final.odb
 study:
 	tclsh sizing/gates.tcl
 
+comparison: extract kit
+	tclsh sizing/highest_rate.tcl
+	tclsh sizing/static_current.tcl
+
 # the views tests simulate the extracted netlists, and the bank tests read the routed block
-unit: extract block
+unit: extract kit block
 	tclsh tests/all.tcl
 
 arrange: layout
 	$(PYTHON_EXE) tests/arrange_drc.py --run-dir build/arrange $(GDS)
 
-signoff: layout lib block
+signoff: layout kit lib block
 	signoff run $(CONFIG)
 
 test: unit arrange block signoff

@@ -1,5 +1,5 @@
 namespace eval glean::library {
-    variable columns {name direction type function pins stored held_high held_low mismatch vdd_pa vddh_pa a_pa}
+    variable columns {name direction type function pins stored held_high held_low mismatch vdd_pa vddh_pa a_pa kit}
 
     # held_high and held_low give the latch nodes at rest with A high and with A low, each at its
     # rail, and an input-limit search starts the latch at rest for A's level before the pulse
@@ -7,43 +7,43 @@ namespace eval glean::library {
         {name glean_lsup_ss_x1 direction up type LH function A stored 1
             pins {A {input VDD} Y {output VDDH}}
             held_high {x VDDH outb VSS} held_low {x VSS outb VDDH}
-            mismatch lsup_ss vdd_pa 100000 vddh_pa 10000 a_pa 100000}
+            mismatch lsup_ss vdd_pa 100000 vddh_pa 10000 a_pa 100000 kit sg13g2_LevelUp}
         {name glean_lsdn_ss_x1 direction down type HL function A stored 1
             pins {A {input VDDH} Y {output VDD}}
             held_high {x VDD outb VSS} held_low {x VSS outb VDD}
-            mismatch lsdn_ss vdd_pa 100000 vddh_pa 1000 a_pa 1000}
+            mismatch lsdn_ss vdd_pa 100000 vddh_pa 1000 a_pa 1000 kit sg13g2_LevelDown}
         {name glean_lsup_cc_x1 direction up type LH function A stored 0
             pins {A {input VDD} Y {output VDDH}}
             held_high {} held_low {}
-            mismatch lsup_cc vdd_pa 100000 vddh_pa 100000 a_pa 100000}
+            mismatch lsup_cc vdd_pa 100000 vddh_pa 100000 a_pa 100000 kit sg13g2_LevelUp}
         {name glean_lsdn_hvinv_x1 direction down type HL function A stored 0
             pins {A {input VDDH} Y {output VDD}}
             held_high {} held_low {}
-            mismatch lsdn_hvinv vdd_pa 100000 vddh_pa 100000 a_pa 100000}
+            mismatch lsdn_hvinv vdd_pa 100000 vddh_pa 100000 a_pa 100000 kit sg13g2_LevelDown}
         {name glean_lsdn_ss_iso_x1 direction down type HL function {A & EN} stored 1
             pins {A {input VDDH} EN {input VDD} Y {output VDD}}
             held_high {x VDD outb VSS} held_low {x VSS outb VDD}
-            mismatch {} vdd_pa 100000 vddh_pa 1000 a_pa 1000}
+            mismatch {} vdd_pa 100000 vddh_pa 1000 a_pa 1000 kit {}}
         {name glean_lsup_mc_x1 direction up type LH function A stored 1
             pins {A {input VDD} Y {output VDDH}}
             held_high {x VDDH outb VSS} held_low {x VSS outb VDDH}
-            mismatch lsup_mc vdd_pa 100000 vddh_pa 100000 a_pa 100000}
+            mismatch lsup_mc vdd_pa 100000 vddh_pa 100000 a_pa 100000 kit sg13g2_LevelUp}
         {name glean_lsup_hsls_x1 direction up type LH function A stored 0
             pins {A {input VDD} Y {output VDDH}}
             held_high {} held_low {}
-            mismatch lsup_hsls vdd_pa 100000 vddh_pa 100000 a_pa 100000}
+            mismatch lsup_hsls vdd_pa 100000 vddh_pa 100000 a_pa 100000 kit sg13g2_LevelUp}
         {name glean_lsdn_hsls_x1 direction down type HL function A stored 0
             pins {A {input VDDH} Y {output VDD}}
             held_high {} held_low {}
-            mismatch lsdn_hsls vdd_pa 100000 vddh_pa 100000 a_pa 100000}
+            mismatch lsdn_hsls vdd_pa 100000 vddh_pa 100000 a_pa 100000 kit sg13g2_LevelDown}
         {name glean_lsup_ss_x2 direction up type LH function A stored 1
             pins {A {input VDD} Y {output VDDH}}
             held_high {x VDDH outb VSS} held_low {x VSS outb VDDH}
-            mismatch {} vdd_pa 100000 vddh_pa 100000 a_pa 100000}
+            mismatch {} vdd_pa 100000 vddh_pa 100000 a_pa 100000 kit sg13g2_LevelUp}
         {name glean_lsdn_ss_x2 direction down type HL function A stored 1
             pins {A {input VDDH} Y {output VDD}}
             held_high {x VDD outb VSS} held_low {x VSS outb VDD}
-            mismatch {} vdd_pa 100000 vddh_pa 1000 a_pa 1000}
+            mismatch {} vdd_pa 100000 vddh_pa 1000 a_pa 1000 kit sg13g2_LevelDown}
     }
 }
 
@@ -125,6 +125,8 @@ proc glean::library::cell {row} {
     if {[lsort [dict keys [dict get $cell held_high]]] ne [lsort [dict keys [dict get $cell held_low]]]} {
         fail $name "held_high and held_low name different nodes"
     }
+    set kit [dict get $cell kit]
+    if {$kit ne "" && ![regexp {^sg13g2_[A-Za-z0-9_]+$} $kit]} { fail $name "comparison cell '$kit' is not a kit cell name" }
     if {[dict get $cell stored] && [dict size [dict get $cell held_high]] == 0} {
         fail $name "a cell that stores its state on CTRL needs its latch nodes"
     }

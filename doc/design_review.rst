@@ -43,12 +43,12 @@ These findings were raised against the plan before any cell was drawn.
      - A 2.5 ns falling edge at sf, 125 C and 1.08 V left Y high and CTRL at 0.58 V, and a short high pulse leaves CTRL uncharged.
      - serious
      - The input limits are found by simulation, written into Liberty and kept out of the characterisation grid.
-     - The input_limits gate with both edges at max_transition (Study of the single-supply shifter). The extracted input_limits bench is pending.
+     - The input_limits gate with both edges at max_transition (Study of the single-supply shifter), and the extracted input_limits bench at every corner.
    * - DR6
      - With MP1 off, CTRL sits between 0.4 and 3.1 V by junction leakage, so a transient that starts from the operating point can hide a dead charge path.
      - serious
      - Every transient bench starts once with CTRL at 0 V and once at VS, with the latch in the wrong state.
-     - The startup gate, and the leakage bench, which starts from the wrong state with CTRL at 0 V. The extracted startup bench and the characterisation are pending.
+     - The startup gate, the leakage bench, which starts from the wrong state with CTRL at 0 V, the extracted startup and swing benches, and the characteriser's searches from CTRL at 0 V.
    * - DR7
      - The CI budget of the plan added up to 73 minutes against 60.
      - serious
@@ -108,7 +108,7 @@ These findings were raised against the circuits, template and benches of glean_l
      - With VDD up and VDDH ramped down, CTRL of the down-shifter sits up to 0.72 V above MP1's well, with 34 nA at the peak.
      - minor
      - No fix. A comes from the VDDH domain, so it falls with VDDH, and the junction only drains the charge left on CTRL into the unpowered well.
-     - The extracted startup bench, which is pending, reports the junction current during supply ramps.
+     - The extracted startup bench reports the highest forward bias of any junction during the supply ramps, which no limit judges.
    * - R6
      - D4 ties MP1's well to VDDH, so the down-shifter is no longer a single-supply cell in the paper's sense.
      - serious for the study
@@ -133,7 +133,7 @@ These findings were raised against the circuits, template and benches of glean_l
      - Every CMOS stage overshoots its rails through its own gate-drain capacitance, and X of the down-shifter dips below VSS when A falls, so the highest voltage across the thin devices of the down-shifter's output inverters over full cycles is 36 to 58 mV above the corner's VDD. A chain of the kit's own sg13g2_inv_1 with 0.1 ns edges at tt goes 42 to 82 mV above VDD and 28 to 66 mV below VSS, in a run of ngspice -b sizing/reference/kit_inverter_chain.sp with the kit's .spiceinit beside it. The first limit, at most the corner's VDD over full cycles, could therefore not be met by any CMOS stage.
      - serious
      - No change to the circuit. The specification splits the limit into at most 1.65 V at any instant, the highest supply at which the kit characterises its own thin-oxide cells, and at most the corner's VDD plus 10 mV held in each input state.
-     - The gate_stress gate at every corner, where the down-shifter peaks at 1.12 to 1.38 V and holds exactly the corner's VDD (Study of the single-supply shifter). The extracted gate_stress bench is pending.
+     - The gate_stress gate at every corner, where the down-shifter peaks at 1.12 to 1.38 V and holds exactly the corner's VDD (Study of the single-supply shifter), and the extracted gate_stress bench at every corner.
    * - R13
      - CTRL of the up-shifter rises 0.6 to 1.6 mV above A at the end of each high phase, because the rising N1 couples into it through MN1's gate, and the first thin-oxide limit counted it.
      - minor
@@ -186,12 +186,12 @@ Cases from the second review of the plan
      - A pulse at min_pulse_width with its falling edge at max_transition loses the charge on CTRL, though each limit alone passes.
      - serious
      - The limits are found together, with both edges at max_transition and CTRL from 0 V. The characteriser searches the pulse width with both edges at each searched transition, up to just below max_transition.
-     - The input_limits gate, and the width search of the characteriser. The extracted input_limits bench is pending.
+     - The input_limits gate, the width search of the characteriser, and the extracted input_limits bench.
    * - C5
      - The hold capacitor of a single-supply cell charges from A, so an energy from VDD and VDDH alone leaves out most of its energy.
      - serious
      - Switching energy counts the charge drawn from A times A's rail, and reports that part alone.
-     - The toggle gate, where A gives 84 of 127 fJ per cycle of the down-shifter at typ. The extracted toggle bench is pending.
+     - The toggle gate, where A gives 84 of 127 fJ per cycle of the down-shifter at typ, and the extracted toggle bench, which reports the part from A alone.
 
 Findings on the project's own tools
 -----------------------------------
@@ -296,7 +296,7 @@ N1 to N7 were raised against the revised plan before the characteriser was writt
      - The up-shifter's rise at the slow view, 0.1 ns edge and 10 fF, is 2.41 ns from the operating point, 2.30 ns after a 20 or 40 ns hold and 1.46 ns after three cycles at 200 MHz, so a characteriser and a re-simulation that hold A for different times disagree by far more than 5%.
      - blocking
      - Every arc starts from the operating point with A at its starting level, as the arcs check of `signoff` does.
-     - views-4 of tests/views.test, the hold deck at every view of both cells, and the arcs check at all five views.
+     - views-4 of tests/views.test, the hold deck at every view of both cells, the arcs check at all five views, and the toggle bench, which reports the settled and the toggling delay at every corner.
    * - N3
      - No single cold condition is the slowest for every arc, so one cold view leaves one arc faster than silicon.
      - serious
@@ -311,7 +311,7 @@ N1 to N7 were raised against the revised plan before the characteriser was writt
      - `signoff` does not simulate a pulse width on a cell whose output follows its input, and reports it as not simulated.
      - serious
      - The project's input_limits bench is the only judge of the input limits, and doc/characterisation.rst says so.
-     - views-5 and views-6 of tests/views.test for the stated figures. The extracted input_limits bench is pending.
+     - views-5 and views-6 of tests/views.test for the stated figures, and the extracted input_limits bench at every corner.
    * - N7
      - `signoff` reads none of the level-shifter attributes, so a wrong type, range or related pin passes without a message.
      - serious
@@ -468,3 +468,103 @@ P1, P2 and N5 were raised by the probe and the review of the revised plan, befor
      - minor
      - The Metal3 between the two cuts is the enclosure of a long Via2_XY_s.
      - The detailed placement step of ``make block``.
+
+Findings on the extracted benches
+---------------------------------
+
+S1 and T3 were raised by the reviews of the revised plan. X1 and X2 were seen while the comparison with the kit's cells was planned. E1 to E13 were raised against the plan of the extracted benches by a review with short ngspice runs on the extracted netlists, before the benches were written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - S1
+     - A chain of the kit's own sg13g2_inv_1 overshoots its rails by 42 to 82 mV at tt with 0.1 ns edges, so the first thin-oxide limit, at most the corner's VDD over full cycles, could not be met by any CMOS stage.
+     - serious
+     - Two limits, at most 1.65 V at any instant and at most the corner's VDD plus 10 mV held in each input state, both carried by the locked rows.
+     - The extracted gate_stress bench at every corner.
+   * - T3
+     - The schematic gate decks of the up-shifter take 81.5 s for start-up, 22.7 s for gate_stress and 4.65 s for toggle on one core at one corner, eight times the per-cell bench line over thirteen corners.
+     - blocking
+     - Each bench caps its step for its own figures and leaves shorter steps at A's edges and the supply ramps to ngspice's step control. The line is still missed, and signoff/pending holds the measured figure.
+     - The fine-step test of tests/benchcheck.test, and the bench line of doc/budget.rst.
+   * - X1
+     - sg13g2_LevelDown does not match the kit's CDL, whose ESD resistor the match does not read as rppd, and the kit's .spi joins iovss to the substrate net.
+     - serious
+     - signoff/kit.toml matches the layout against tests/fixtures/sg13g2_LevelDown.cdl, a copy of the kit's netlist with iovss joined to vss.
+     - ``make kit``, which runs ``signoff extract signoff/kit.toml`` in CI.
+   * - X2
+     - The kit's diode models darea and dperim carry a transit time of 700 ns, and ngspice 45 stops on sg13g2_LevelDown with "Timestep too small" at typ, slow and sf_cold_lo, and ran for minutes at fast_hot and sf_hot_lo.
+     - serious
+     - The toggle deck of the kit cell sets that transit time to zero with altermod and uses the Gear method, and every figure of sg13g2_LevelDown says so.
+     - The ESD cross-check of tests/benchcheck.test, and the toggle bench at every corner.
+   * - E1
+     - Benches built like the schematic gates take about two minutes a cell and corner, since an unbounded step of 5 ps makes the startup deck alone take 68 s, so the two cells would take about 26 minutes of CI.
+     - blocking
+     - Each bench has its own step cap, from 5 ps for the slews of the toggle bench to 500 ps through the hold of gate_stress, and gate_stress runs eight cycles.
+     - The fine-step test of tests/benchcheck.test, and the bench line of doc/budget.rst.
+   * - E2
+     - Where the width at the limit is the whole ramp, both cases past the limits are narrower than their own ramp, and ngspice only warns of the out-of-order PWL points and runs another waveform.
+     - blocking
+     - The case past the edge limit takes the table's width at the slower edge and never less than its ramp, the narrower case is a pulse that turns back before the rail, and a warning of non-increasing PWL points stops the bench.
+     - tests/benches.test, cases of pulse_points, limit_pulses and read_run.
+   * - E3
+     - Minima and maxima of Y in each half period pass an inverted Y and a Y that touches its rail and drifts away.
+     - serious
+     - Y is read as A crosses half its rail, at the end of each half period.
+     - The inverting cell of tests/benchcheck.test.
+   * - E4
+     - An initial condition or a probe on a net that the netlist does not hold only draws a warning, so a renamed net would lose the wrong-state start without a failure.
+     - serious
+     - Every set or probed net is looked up in the netlist first, and warnings of a missing IC node or from checkvalid stop the bench.
+     - tests/benches.test, cases of known, initial and read_run.
+   * - E5
+     - A netlist read wrong, with M lines, upper-case models or continuation lines, could leave gate_stress with no thin-oxide device and every margin passing.
+     - serious
+     - The reader takes X and M lines and continuations, a device of an unknown model stops the bench, and a netlist with fewer thin-oxide devices than the schematic stops it.
+     - tests/benches.test, cases of netlist, stress_terms and check_thin.
+   * - E6
+     - In one deck with the library cell, the kit's diode models could stop the run that feeds the library's own rows, and the Gear method alone still fails at typ.
+     - serious
+     - The kit cell runs in a deck and a process of its own, with the transit time set to zero as in X2. No time limit is set, because every run is bounded by its count of points.
+     - The ESD cross-check of tests/benchcheck.test.
+   * - E7
+     - The energy from VDDH of both down-shifters is a few aJ of either sign, so its ratio swings from -7 to 2 between corners.
+     - serious
+     - No ratio is formed for it. Both values are still recorded.
+     - tests/benches.test, the case of the generated comparison rows.
+   * - E8
+     - A driven high before its own rail is up forward biases MP1's well, and a latch node set to a rail that is not up yet forward biases its junction, so Y could read valid before its supply is.
+     - serious
+     - A follows its own rail in every case, only nodes on a rail that is up start in the wrong state, CTRL starts at most at A's rail, and a case that never settles counts the whole 15 ns window, past the 10 ns limit.
+     - The startup cases of tests/benchcheck.test.
+   * - E9
+     - The locked row judges a high pulse only, while Liberty states a low-pulse width too.
+     - serious
+     - Both pulses are judged, and the specification says so.
+     - tests/benches.test, the cases of input_limits_figures.
+   * - E10
+     - A tolerance of 1 % cannot hold on figures near zero, such as a swing fraction of 1e-7.
+     - minor
+     - The fine-step test uses absolute tolerances for each kind of figure.
+     - The fine-step test of tests/benchcheck.test.
+   * - E11
+     - A nearest view picked by counting differences breaks ties by list order, and sf_cold_hi would take the fast view's widths.
+     - minor
+     - The view of the same process comes first, then one at the same temperature, then the fewest supplies that differ. doc/spec.rst gives the table.
+     - tests/benches.test, the case of nearest_view over all thirteen corners.
+   * - E12
+     - The kit's netlists list their ports in different orders.
+     - minor
+     - Ports are matched by name, and a port with no role stops the bench.
+     - tests/benches.test, the cases of roles and instance.
+   * - E13
+     - At 5 GHz the half period is shorter than A's own ramp, so a rate search would measure the source.
+     - minor
+     - The search stops at 2.5 GHz and reports a cell that passes there as passing at least that rate.
+     - The highest-rate cross-check of tests/benchcheck.test.

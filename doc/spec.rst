@@ -111,8 +111,8 @@ Every limit below holds at every corner on the extracted netlist, except the mis
      - time for Y to become valid after the second supply is up
      - at most 10 ns, two input periods
    * - input_limits
-     - a high pulse at min_pulse_width with both edges at max_transition, CTRL from 0 V
-     - switches
+     - a high pulse and a low pulse at min_pulse_width with both edges at max_transition, CTRL from 0 V
+     - both switch
    * - gate_stress
      - highest voltage between any two terminals of a thin-oxide device at any instant, over full input cycles
      - at most 1.65 V
@@ -158,10 +158,42 @@ gate_stress runs A over full input cycles at the stated rate and then holds it f
 
 A mismatch sample passes when it switches with full swing within two input periods and its static current stays within the leakage limit. Switching alone gives a second yield, which is reported beside it.
 
+Benches
+-------
+
+All benches run on the netlists that ``signoff extract`` writes, at every corner. The leakage bench is a plain deck for each cell, and the others run as ``tclsh benches/bench.tcl BENCH CELL``. Each case is an instance of the cell with its own supplies and 10 fF on Y, and one ngspice process runs all the cases of a bench at one corner. A toggling A starts its first rise at 1 ns. The latch nodes that the cell table names start in the wrong state where a case says so, and a bench stops with an error when a node that it sets or probes is missing from the netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Bench
+     - Cases
+     - Figure
+   * - swing
+     - A toggling from the wrong latch state, once with CTRL at 0 V and once at Y's supply
+     - Y as A crosses half its rail at the end of each half period of cycles 3 to 6. VOL and VOH are judged by their distance from their own rail, so a late, inverted or overshooting Y counts against the cell.
+   * - startup
+     - either supply up from the start and the other ramped from 0 V over 10 ns from 1 ns, CTRL at 0 V or at A's rail, A held low, held high or toggling from its own rail, latch nodes on a rail that is up in the wrong state
+     - the time after the second supply is up from which Y stays within 10 % of the rail that A calls for. With A toggling it is the start of the first half period from which every half period ends with Y in that band. A case that never settles counts the whole 15 ns that are judged.
+   * - input_limits
+     - the pulses of the characteriser's search at the limits of the view that stands for the corner, and 10 % past each
+     - a pulse passes when Y starts within 10 % of its starting rail, reaches 90 % of its swing and is back within 10 % 5 ns after the closing ramp ends
+   * - gate_stress
+     - eight full cycles, then A held for 500 ns, low in one instance and high in the other, CTRL from 0 V
+     - the six terminal pairs of every thin-oxide device and every junction of the netlist, the drains and sources against their bulk and each NWell against the substrate
+   * - toggle
+     - the cell, and its kit cell in a deck of its own, each once with A low and once with A high at the operating point
+     - settled delays from the first edge of each instance, and delays, slews and energy from cycles 3 and 4 of the instance that starts low
+
+The startup bench also reports the highest forward bias of any junction from the start of the ramp on, which no limit judges, because a CTRL charged above an unpowered well drains into it while the other supply is down.
+
 Reported figures
 ----------------
 
-The toggle bench reports, for each cell and its comparison cell, the delay of both edges of Y and the switching energy per cycle. Delay runs between the 50 % points of each pin's own rail, and slew between its 20 % and 80 % points. The switching energy of one full cycle counts the energy from VDD and VDDH and the charge drawn from the driver of A times the rail of A. The part from A is also given alone, because a single-supply cell charges its hold capacitor from A, and an energy from the supplies alone would leave most of it out.
+The toggle bench reports, for each cell and its comparison cell, the delay of both edges of Y and the switching energy per cycle. Delay runs between the 50 % points of each pin's own rail, and slew between its 20 % and 80 % points. The switching energy of one full cycle counts the energy from VDD and VDDH and the charge drawn from the driver of A times the rail of A. The part from A is also given alone, because a single-supply cell charges its hold capacitor from A, and an energy from the supplies alone would leave most of it out. The settled delays start from an operating point with A at its starting level, as the Liberty tables do, and the toggling delays come from the third cycle.
+
+The comparison cells are sg13g2_LevelUp for the up-shifters and sg13g2_LevelDown for the down-shifters, extracted from the kit's layout by ``signoff extract signoff/kit.toml``. The ratio of each toggle figure of a GLEAN cell to its kit cell's is recorded at every corner, except the energy from VDDH of the down-shifters, where both cells draw only well leakage of a few aJ of either sign. sg13g2_LevelDown carries the ESD resistor and diodes of the pad, and its schematic for the match is a copy of the kit's with iovss joined to vss, because both tap the one substrate. The kit's diode models darea and dperim carry a transit time of 700 ns, on which ngspice 45 stops with "Timestep too small", so the toggle deck sets that transit time to zero. Every figure of sg13g2_LevelDown is measured that way.
 
 The noise-margin bench reports NMH and NML from DC sweeps with and without the shifter in the path.
 
@@ -169,3 +201,18 @@ Input limits
 ------------
 
 A single-supply cell keeps its state as charge on CTRL, so a slow falling edge or a short high pulse on A can leave it in the wrong state. The limits are found together, with both edges of the pulse at max_transition and CTRL starting at 0 V, and written into Liberty as max_transition and min_pulse_width on A. The characterisation grid stops below max_transition.
+
+The input_limits bench judges both the high and the low pulse, because Liberty states both widths and no other check simulates them. Its width at max_transition is the committed table's value there, read between the nearest two points or along the line through the last two, as OpenSTA reads a table, and never less than the whole ramp. The case past the edge limit takes the table's width at 1.1 times max_transition, and the case past the width limit a pulse 10 % narrower, which does not reach the rail where the width is the whole ramp. Each corner takes the limits of the view that stands for it, its own view or else one of the same process, else one at the same temperature, with the fewest supplies that differ.
+
+============ ============
+Corner       Liberty view
+============ ============
+fast_hot     fast
+sf_cold_hi   sf_cold_lo
+fs_cold_lo   ss_cold
+fs_cold_hi   fast
+sf_hot_lo    sf_cold_lo
+sf_hot_hi    sf_cold_lo
+fs_hot_lo    slow
+fs_hot_hi    slow
+============ ============

@@ -22,7 +22,7 @@ On a fresh machine, two commands are needed.
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell with Magic, writes GDS and LEF, extracts the netlists that the benches simulate, characterises the drawn cells into Liberty and Verilog, and places and routes the register bank glean_bank, all under build/ |
+| `make` | draws every cell with Magic, writes GDS and LEF, extracts the netlists that the benches simulate, extracts the kit's sg13g2_LevelUp and sg13g2_LevelDown for the comparison, characterises the drawn cells into Liberty and Verilog, and places and routes the register bank glean_bank, all under build/ |
 | `make test` | runs the project's own tests, then `signoff run signoff/glean.toml` |
 
 `make test` fails when either part fails. Its own tests are the tcltest files under tests/, the kit DRC of every drawn cell beside kit cells and stacked across a shared VSS rail (`make arrange`), the register bank with its block check (`make block`), and then the sign-off run, which needs the characterisation and the routed bank first. `.ci/run` installs the system packages, calls `make test` and prints signoff/pending.
@@ -33,6 +33,8 @@ On a fresh machine, two commands are needed.
 
 `make study` reruns the schematic gates of the study at every corner and rewrites the tables under sizing/results/. It is not part of `make test`, because the gates are a design step and take about twenty minutes on eight cores.
 
+`make comparison` runs the two study scripts on the extracted netlists of both central cells and both kit cells at typ and slow: `tclsh sizing/highest_rate.tcl` finds each cell's highest full-swing rate and `tclsh sizing/static_current.tcl` its static current, and each rewrites its table under sizing/results/. They are not part of `make test` either. `tclsh signoff/comparison.tcl` writes signoff/comparison.toml, the per-corner rows and goals that record each toggle figure's ratio to the kit cell in report.json, and a test compares the committed file with its output.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -41,7 +43,7 @@ On a fresh machine, two commands are needed.
 | lef/ | the site and one LEF for each cell, written by Magic from the layout |
 | char/ | the characteriser and the check of the Liberty views against the cell table |
 | lib/, verilog/ | the five Liberty views and one Verilog model for each drawn cell, written by the characteriser |
-| benches/ | ngspice benches that `signoff` runs on the extracted netlists |
+| benches/ | the leakage decks and the bench program for swing, startup, input limits, gate stress and toggle, which `signoff` runs on the extracted netlists at every corner |
 | block/ | the register bank glean_bank: netlist, constraints, flow configuration, placement and power scripts, and the block check |
 | sizing/ | schematic gate benches and the runner that writes the tables of the study |
 | signoff/ | the specification's limits, the library configuration and the pending list |
