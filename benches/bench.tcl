@@ -105,6 +105,7 @@ proc glean::bench::netlist {text name} {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
+            if {$inside} { fail "$name has no .ends line" }
             if {[string tolower [lindex $words 1]] ne [string tolower $name]} {
                 if {!$found} { fail "the netlist holds [lindex $words 1], not $name" }
                 continue
@@ -270,6 +271,11 @@ proc glean::bench::deck {title includes body initial steps measures {before {}}}
 proc glean::bench::run_deck {folder name text} {
     if {[catch {glean::sizing::check_deck $text} message]} { fail "$name: $message" }
     set run [file join $folder $name]
+
+    # a wrong folder would be emptied, so only a run folder of an earlier run is deleted
+    foreach path [glob -nocomplain -directory $run *] {
+        if {[file tail $path] ni {deck.sp run.log}} { fail "$name: $run holds [file tail $path], so it is no run folder" }
+    }
     file delete -force $run
     file mkdir $run
     spill [file join $run deck.sp] [glean::sizing::guard_windows $text]
