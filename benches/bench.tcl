@@ -5,6 +5,7 @@ namespace eval glean::bench {
 }
 source [file join $glean::bench::root char check.tcl]
 source [file join $glean::bench::root char tables.tcl]
+source [file join $glean::bench::root char decks.tcl]
 
 namespace eval glean::bench {
     variable benches {swing startup input_limits gate_stress toggle}
@@ -73,12 +74,8 @@ proc glean::bench::environment {} {
 }
 
 proc glean::bench::rail {run rail} {
-    switch -- $rail {
-        VDD { return [dict get $run vdd] }
-        VDDH { return [dict get $run vddh] }
-        VSS { return 0 }
-        default { fail "unknown rail $rail" }
-    }
+    if {[catch {glean::char::rail_volts $run $rail} volts]} { fail $volts }
+    return $volts
 }
 
 # netlists

@@ -7,10 +7,15 @@ namespace eval glean::bench {
     variable clock_start_ns 0.5
 }
 
+# CTRL charges from A, so it can hold charge only up to A's rail and only while that rail is up,
+# since MP1's well lies on it in both forms
 proc glean::bench::startup_cases {cell} {
     set cases {}
+    set a_supply [lindex [dict get $cell pins A] 1]
     foreach first {VDD VDDH} {
-        foreach ctrl [expr {[dict get $cell stored] ? {zero supply} : {zero}}] {
+        set starts {zero}
+        if {[dict get $cell stored] && $first eq $a_supply} { lappend starts supply }
+        foreach ctrl $starts {
             foreach a {low high toggling} {
                 lappend cases [dict create first $first ctrl $ctrl a $a name [string tolower $first]_first_${ctrl}_$a]
             }
@@ -87,12 +92,10 @@ proc glean::bench::startup_deck {cell netlist run includes} {
         }
         set start [dict replace $cell $state $wrong]
 
-        # CTRL charges from A, so at most to A's rail, where MP1's well lies in both forms
         set ctrl [expr {[dict get $case ctrl] eq "zero" ? 0 : [rail $run $a_supply]}]
         lappend initial {*}[initial $start $netlist $run $suffix $state $ctrl]
 
-        # Forward bias from the start of the ramp on. A start with CTRL above an unpowered well
-        # discharges within the first nanosecond and is not counted.
+        # forward bias from the start of the ramp on
         foreach junction $junctions {
             set index [llength $names]
             set bias "[probe $name $netlist $suffix [lindex $junction 0]]-[probe $name $netlist $suffix [lindex $junction 1]]"
@@ -131,7 +134,9 @@ proc glean::bench::startup_valid {cell run measured case} {
         return [expr {max(0.0, $last * 1e9 - $up)}]
     }
 
+    # a last run of good samples that saw only one level of A shows no Y that follows A
     set valid ""
+    set levels {}
     set index 0
     foreach sample [startup_samples] {
         incr index
@@ -140,12 +145,14 @@ proc glean::bench::startup_valid {cell run measured case} {
         set good [expr {$level eq "high" ? $y >= 0.9 * $y_rail : $y <= 0.1 * $y_rail}]
         if {!$good} {
             set valid ""
-        } elseif {$valid eq ""} {
-            set valid [expr {max(0.0, $at - $period_ns / 2.0 - $up)}]
+            set levels {}
+            continue
         }
+        if {$valid eq ""} { set valid [expr {max(0.0, $at - $period_ns / 2.0 - $up)}] }
+        if {$level ni $levels} { lappend levels $level }
     }
     if {$index == 0} { fail "startup: no sample lies in the judged window" }
-    if {$valid eq ""} { return [expr {$stop - $up}] }
+    if {$valid eq "" || [llength $levels] < 2} { return [expr {$stop - $up}] }
     return $valid
 }
 

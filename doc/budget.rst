@@ -34,6 +34,35 @@ Characterisation
 
 The CI budget allows 10 minutes for ten cells at five views. Scaled from the two cells, ten would take about 1,900 s, or 32 minutes, which misses that line and would take the whole budget to about 70 minutes against 60. signoff/pending holds the miss as budget:characterisation.
 
+Benches
+-------
+
+The spec check of ``signoff`` runs the leakage deck and the five extracted benches of both central cells at thirteen corners, with the toggle bench's second deck for the kit cell. On commit 61c267e, ``signoff run signoff/glean.toml --only spec,goals`` pinned to two cores by ``taskset -c 6,7`` took 387 s. That is about 190 s a cell against the line of 90 s for a cell's benches, and signoff/pending holds the miss as budget:benches. One run of each bench for the up-shifter at typ, on one core and outside ``signoff``, took the times below, which include reading the models and the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Step cap
+     - Time at one corner
+   * - swing
+     - 20 ps
+     - 3.4 s
+   * - startup
+     - 50 ps
+     - 4.6 s
+   * - input_limits
+     - 20 ps
+     - 5.7 s
+   * - gate_stress
+     - 20 ps through the cycles, 500 ps through the hold
+     - 5.6 s
+   * - toggle, the cell and its kit cell
+     - 5 ps
+     - 9.7 s
+
+The toggle bench keeps the finest cap because the slews of Y need it to stay within 1 ps of a run at a quarter of the cap. The own tests of the benches add about 2 minutes on one core, most of it for that comparison of every bench with a quarter of its caps.
+
 Register bank
 -------------
 

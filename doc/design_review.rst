@@ -492,7 +492,7 @@ S1 and T3 were raised by the reviews of the revised plan. X1 and X2 were seen wh
      - The schematic gate decks of the up-shifter take 81.5 s for start-up, 22.7 s for gate_stress and 4.65 s for toggle on one core at one corner, eight times the per-cell bench line over thirteen corners.
      - blocking
      - Each bench caps its step for its own figures and leaves shorter steps at A's edges and the supply ramps to ngspice's step control. The line is still missed, and signoff/pending holds the measured figure.
-     - The fine-step test of tests/benchcheck.test, and the bench line of doc/budget.rst.
+     - benchcheck-7.1 to benchcheck-7.5 of tests/benchcheck.test, and the bench line of doc/budget.rst.
    * - X1
      - sg13g2_LevelDown does not match the kit's CDL, whose ESD resistor the match does not read as rppd, and the kit's .spi joins iovss to the substrate net.
      - serious
@@ -502,69 +502,69 @@ S1 and T3 were raised by the reviews of the revised plan. X1 and X2 were seen wh
      - The kit's diode models darea and dperim carry a transit time of 700 ns, and ngspice 45 stops on sg13g2_LevelDown with "Timestep too small" at typ, slow and sf_cold_lo, and ran for minutes at fast_hot and sf_hot_lo.
      - serious
      - The toggle deck of the kit cell sets that transit time to zero with altermod and uses the Gear method, and every figure of sg13g2_LevelDown says so.
-     - The ESD cross-check of tests/benchcheck.test, and the toggle bench at every corner.
+     - benchcheck-6 of tests/benchcheck.test, where the kit's own models run at fast and agree within 0.1 %, and the toggle bench at every corner.
    * - E1
      - Benches built like the schematic gates take about two minutes a cell and corner, since an unbounded step of 5 ps makes the startup deck alone take 68 s, so the two cells would take about 26 minutes of CI.
      - blocking
      - Each bench has its own step cap, from 5 ps for the slews of the toggle bench to 500 ps through the hold of gate_stress, and gate_stress runs eight cycles.
-     - The fine-step test of tests/benchcheck.test, and the bench line of doc/budget.rst.
+     - benchcheck-7.1 to benchcheck-7.5 of tests/benchcheck.test, and the bench line of doc/budget.rst.
    * - E2
      - Where the width at the limit is the whole ramp, both cases past the limits are narrower than their own ramp, and ngspice only warns of the out-of-order PWL points and runs another waveform.
      - blocking
      - The case past the edge limit takes the table's width at the slower edge and never less than its ramp, the narrower case is a pulse that turns back before the rail, and a warning of non-increasing PWL points stops the bench.
-     - tests/benches.test, cases of pulse_points, limit_pulses and read_run.
+     - benches-31, benches-32 and benches-59 of tests/benches.test.
    * - E3
      - Minima and maxima of Y in each half period pass an inverted Y and a Y that touches its rail and drifts away.
      - serious
      - Y is read as A crosses half its rail, at the end of each half period.
-     - The inverting cell of tests/benchcheck.test.
+     - benchcheck-5 of tests/benchcheck.test.
    * - E4
      - An initial condition or a probe on a net that the netlist does not hold only draws a warning, so a renamed net would lose the wrong-state start without a failure.
      - serious
      - Every set or probed net is looked up in the netlist first, and warnings of a missing IC node or from checkvalid stop the bench.
-     - tests/benches.test, cases of known, initial and read_run.
+     - benches-11, benches-13 and benches-59 of tests/benches.test.
    * - E5
      - A netlist read wrong, with M lines, upper-case models or continuation lines, could leave gate_stress with no thin-oxide device and every margin passing.
      - serious
      - The reader takes X and M lines and continuations, a device of an unknown model stops the bench, and a netlist with fewer thin-oxide devices than the schematic stops it.
-     - tests/benches.test, cases of netlist, stress_terms and check_thin.
+     - benches-1, benches-43 and benches-44 of tests/benches.test, and benchcheck-3 of tests/benchcheck.test.
    * - E6
      - In one deck with the library cell, the kit's diode models could stop the run that feeds the library's own rows, and the Gear method alone still fails at typ.
      - serious
      - The kit cell runs in a deck and a process of its own, with the transit time set to zero as in X2. No time limit is set, because every run is bounded by its count of points.
-     - The ESD cross-check of tests/benchcheck.test.
+     - benchcheck-6 of tests/benchcheck.test, and benches-54 of tests/benches.test.
    * - E7
      - The energy from VDDH of both down-shifters is a few aJ of either sign, so its ratio swings from -7 to 2 between corners.
      - serious
      - No ratio is formed for it. Both values are still recorded.
-     - tests/benches.test, the case of the generated comparison rows.
+     - benches-61 and benches-62 of tests/benches.test.
    * - E8
      - A driven high before its own rail is up forward biases MP1's well, and a latch node set to a rail that is not up yet forward biases its junction, so Y could read valid before its supply is.
      - serious
-     - A follows its own rail in every case, only nodes on a rail that is up start in the wrong state, CTRL starts at most at A's rail, and a case that never settles counts the whole 15 ns window, past the 10 ns limit.
-     - The startup cases of tests/benchcheck.test.
+     - A follows its own rail in every case, only nodes on a rail that is up start in the wrong state, CTRL starts at A's rail only where that rail is up from the start, and a case that never settles counts the whole 15 ns window, past the 10 ns limit. A toggling case whose last good samples saw only one level of A is never valid.
+     - benchcheck-4.1 to benchcheck-4.3 of tests/benchcheck.test, and benches-65 and benches-66 of tests/benches.test.
    * - E9
      - The locked row judges a high pulse only, while Liberty states a low-pulse width too.
      - serious
      - Both pulses are judged, and the specification says so.
-     - tests/benches.test, the cases of input_limits_figures.
+     - benches-36 and benches-37 of tests/benches.test.
    * - E10
      - A tolerance of 1 % cannot hold on figures near zero, such as a swing fraction of 1e-7.
      - minor
      - The fine-step test uses absolute tolerances for each kind of figure.
-     - The fine-step test of tests/benchcheck.test.
+     - benchcheck-7.1 to benchcheck-7.5 of tests/benchcheck.test.
    * - E11
      - A nearest view picked by counting differences breaks ties by list order, and sf_cold_hi would take the fast view's widths.
      - minor
      - The view of the same process comes first, then one at the same temperature, then the fewest supplies that differ. doc/spec.rst gives the table.
-     - tests/benches.test, the case of nearest_view over all thirteen corners.
+     - benches-27 and benches-28 of tests/benches.test.
    * - E12
      - The kit's netlists list their ports in different orders.
      - minor
      - Ports are matched by name, and a port with no role stops the bench.
-     - tests/benches.test, the cases of roles and instance.
+     - benches-6, benches-8 and benches-9 of tests/benches.test.
    * - E13
      - At 5 GHz the half period is shorter than A's own ramp, so a rate search would measure the source.
      - minor
      - The search stops at 2.5 GHz and reports a cell that passes there as passing at least that rate.
-     - The highest-rate cross-check of tests/benchcheck.test.
+     - benchcheck-2.1 to benchcheck-2.3 of tests/benchcheck.test.

@@ -174,7 +174,7 @@ All benches run on the netlists that ``signoff extract`` writes, at every corner
      - A toggling from the wrong latch state, once with CTRL at 0 V and once at Y's supply
      - Y as A crosses half its rail at the end of each half period of cycles 3 to 6. VOL and VOH are judged by their distance from their own rail, so a late, inverted or overshooting Y counts against the cell.
    * - startup
-     - either supply up from the start and the other ramped from 0 V over 10 ns from 1 ns, CTRL at 0 V or at A's rail, A held low, held high or toggling from its own rail, latch nodes on a rail that is up in the wrong state
+     - either supply up from the start and the other ramped from 0 V over 10 ns from 1 ns, CTRL at 0 V, and also at A's rail where that rail is up from the start, A held low, held high or toggling from its own rail, latch nodes on a rail that is up in the wrong state
      - the time after the second supply is up from which Y stays within 10 % of the rail that A calls for. With A toggling it is the start of the first half period from which every half period ends with Y in that band. A case that never settles counts the whole 15 ns that are judged.
    * - input_limits
      - the pulses of the characteriser's search at the limits of the view that stands for the corner, and 10 % past each
@@ -186,7 +186,9 @@ All benches run on the netlists that ``signoff extract`` writes, at every corner
      - the cell, and its kit cell in a deck of its own, each once with A low and once with A high at the operating point
      - settled delays from the first edge of each instance, and delays, slews and energy from cycles 3 and 4 of the instance that starts low
 
-The startup bench also reports the highest forward bias of any junction from the start of the ramp on, which no limit judges, because a CTRL charged above an unpowered well drains into it while the other supply is down.
+CTRL charges from A through MP1, whose well lies on A's rail in both forms, so it cannot hold charge above that rail or while that rail is down. The startup bench also reports the highest forward bias of any junction from the start of the ramp on, which no limit judges.
+
+The figures that ``signoff`` only judges are checked against hand calculations on ideal cells in tests/benchcheck.test. A follower behind a 0.3 ns line with known capacitance on A and resistors on both supplies gives the delays, slews and energy per cycle of the toggle bench, a square wave into an RC load gives the highest full-swing rate, E and B sources that set known voltages across a thin-oxide device and a junction give the gate_stress figures, and a late and a stuck Y give the startup figures. The same file runs every bench on the up-shifter at typ with its step caps and with a quarter of them, and holds the delays and slews to within 1 ps, voltages to within 1 mV or 1 %, whichever is larger, energies to within 0.5 % of the energy per cycle, swing shares to within 0.001 and start-up times to within 0.05 ns.
 
 Reported figures
 ----------------

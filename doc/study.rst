@@ -1,7 +1,7 @@
 Study of the single-supply shifter
 ==================================
 
-The single-supply shifter of "Low-power single-supply level-up/down shifter for multi-supply SoCs" (sections II.2 and II.3, and the device list of Table 1) moves a logic level with one supply, VS, and keeps its state as charge on a node CTRL that A charges through the small pass device MP1. GLEAN reproduces it in IHP SG13G2 in both directions, as glean_lsdn_ss_x1 with VS at VDD and glean_lsup_ss_x1 with VS at VDDH, and sets it against the three circuits that the paper compares it with. The figures below come from schematic simulation of both cells in their library forms and of the as-published netlist of each direction at the same conditions. Figures after extraction come with the extracted benches.
+The single-supply shifter of "Low-power single-supply level-up/down shifter for multi-supply SoCs" (sections II.2 and II.3, and the device list of Table 1) moves a logic level with one supply, VS, and keeps its state as charge on a node CTRL that A charges through the small pass device MP1. GLEAN reproduces it in IHP SG13G2 in both directions, as glean_lsdn_ss_x1 with VS at VDD and glean_lsup_ss_x1 with VS at VDDH, and sets it against the three circuits that the paper compares it with. The figures of the gates come from schematic simulation of both cells in their library forms and of the as-published netlist of each direction at the same conditions. The figures after extraction, beside the kit's own shifters, follow the gates.
 
 Forms
 -----
@@ -193,3 +193,183 @@ The as-published up-shifter never charges CTRL from 0 V, yet its toggle gate, wh
 .. include:: ../sizing/results/lsup_input_limits.rst
 .. include:: ../sizing/results/lsup_gate_stress.rst
 .. include:: ../sizing/results/lsup_toggle.rst
+
+After extraction
+----------------
+
+The figures below come from the netlists that ``signoff extract`` writes from the drawn cells and from the kit's own layouts of sg13g2_LevelUp and sg13g2_LevelDown. Delays, slews and energy come from the toggle bench in the run of ``signoff run signoff/glean.toml --only spec,goals`` at commit 61c267e, pinned to two cores, at 200 MHz into 10 fF. The highest full-swing rate and the static current come from ``tclsh sizing/highest_rate.tcl`` and ``tclsh sizing/static_current.tcl`` on the same netlists, which write sizing/results/highest_rate.rst and sizing/results/static_current.rst. A rate is the highest at which Y ends every half period of cycles 3 to 6 within 10 % of its rail, found by halving in log scale between 100 MHz and 2.5 GHz to within about 1.3 %. The static current is the sum over VDD, VDDH and A at the operating point, the same method for all four cells. The areas are the cells' outlines, and for the kit cells the bounding boxes of their layouts. sg13g2_LevelDown carries the ESD resistor and diodes of the pad, which add to its area, to the energy drawn from A and to its static current, and its diode models run with their transit time set to zero as doc/spec.rst describes.
+
+.. list-table:: Comparison at typ (tt, 1.20 V, 3.30 V, 25 C)
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - glean_lsup_ss_x1
+     - sg13g2_LevelUp
+     - glean_lsdn_ss_x1
+     - sg13g2_LevelDown
+   * - Delay, Y rising, settled (ns)
+     - 1.482
+     - 0.560
+     - 0.675
+     - 0.053
+   * - Delay, Y falling, settled (ns)
+     - 0.459
+     - 0.631
+     - 0.310
+     - 0.353
+   * - Delay, Y rising, toggling (ns)
+     - 1.014
+     - 0.560
+     - 0.607
+     - 0.053
+   * - Delay, Y falling, toggling (ns)
+     - 0.432
+     - 0.631
+     - 0.310
+     - 0.353
+   * - Slew, Y rising (ns)
+     - 0.100
+     - 0.116
+     - 0.077
+     - 0.025
+   * - Slew, Y falling (ns)
+     - 0.078
+     - 0.114
+     - 0.047
+     - 0.063
+   * - Energy per cycle from VDD (fJ)
+     - 6.9
+     - 21.0
+     - 50.8
+     - 55.3
+   * - Energy per cycle from VDDH (fJ)
+     - 750.48
+     - 754.00
+     - 0.01
+     - -0.02
+   * - Energy per cycle from A (fJ)
+     - 47.4
+     - 27.8
+     - 101.1
+     - 219.3
+   * - Energy per cycle, total (fJ)
+     - 805
+     - 803
+     - 152
+     - 275
+   * - Highest full-swing rate (MHz)
+     - 567
+     - 711
+     - 816
+     - 1206
+   * - Static current, A low, all sources (pA)
+     - 54.85
+     - 230.8
+     - 76.47
+     - 267.1
+   * - Static current, A high, all sources (pA)
+     - 285
+     - 247.8
+     - 59.87
+     - 620.4
+   * - Area (um²)
+     - 148.78
+     - 95.19
+     - 87.09
+     - 221.41
+
+.. list-table:: Comparison at slow (ss, 1.08 V, 3.00 V, 125 C)
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - glean_lsup_ss_x1
+     - sg13g2_LevelUp
+     - glean_lsdn_ss_x1
+     - sg13g2_LevelDown
+   * - Delay, Y rising, settled (ns)
+     - 2.406
+     - 1.375
+     - 1.164
+     - 0.090
+   * - Delay, Y falling, settled (ns)
+     - 0.772
+     - 1.295
+     - 0.555
+     - 0.519
+   * - Delay, Y rising, toggling (ns)
+     - 1.465
+     - 1.370
+     - 1.163
+     - 0.090
+   * - Delay, Y falling, toggling (ns)
+     - 0.711
+     - 1.295
+     - 0.552
+     - 0.519
+   * - Slew, Y rising (ns)
+     - 0.158
+     - 0.216
+     - 0.130
+     - 0.037
+   * - Slew, Y falling (ns)
+     - 0.121
+     - 0.176
+     - 0.080
+     - 0.101
+   * - Energy per cycle from VDD (fJ)
+     - 5.8
+     - 16.4
+     - 41.3
+     - 44.9
+   * - Energy per cycle from VDDH (fJ)
+     - 501.47
+     - 719.64
+     - 0.01
+     - -0.01
+   * - Energy per cycle from A (fJ)
+     - 27.0
+     - 21.8
+     - 78.8
+     - 177.9
+   * - Energy per cycle, total (fJ)
+     - 534
+     - 758
+     - 120
+     - 223
+   * - Highest full-swing rate (MHz)
+     - 347
+     - 334
+     - 414
+     - 869
+   * - Static current, A low, all sources (pA)
+     - 630.7
+     - 823.4
+     - 497.4
+     - 1808
+   * - Static current, A high, all sources (pA)
+     - 213.1
+     - 1820
+     - 322.5
+     - 2857
+   * - Area (um²)
+     - 148.78
+     - 95.19
+     - 87.09
+     - 221.41
+
+report.json of the same run records the ratio of each toggle figure of a GLEAN cell to its kit cell's at all thirteen corners as ``kit_ratio_CELL_FIGURE_at_CORNER``, with no bound, except the energy from VDDH of the down-shifters, where both cells draw only a few aJ of well leakage of either sign.
+
+glean_lsup_ss_x1 falls faster than sg13g2_LevelUp at every corner, 0.43 to 0.75 times its delay while toggling. Its rise while toggling is slower at ten corners, up to 3.0 times at fs_hot_hi, and faster at ss_cold, sf_cold_lo and sf_hot_lo, the corners with slow NMOS devices and VDD at 1.08 V, where the kit cell's thick-oxide pull-downs are driven weakest. Its settled rise, the figure that its Liberty tables carry, is 2.65 times the kit cell's at typ and 1.75 times at slow, and only at sf_cold_lo equal to it. It takes the same energy per cycle at typ and 0.62 to 1.24 times the kit cell's over the corners, almost all of it from VDDH in both cells, and its area is 1.56 times the kit cell's. glean_lsdn_ss_x1 takes 0.52 to 0.61 times the energy per cycle of sg13g2_LevelDown and 39 % of its area, which holds the pad's ESD devices. Its fall is within 0.56 to 1.21 times the kit cell's, but its rise is 7 to 27 times slower, because the kit cell's thick-oxide input inverter on VDD switches as A passes the middle of VDD, long before A's 50 % point at half of VDDH.
+
+The up-shifter's settled delay differs from its toggling delay by far more than 10 % at every Liberty view, 46 % on the rise at typ and 64 % at slow, and by 44 to 47 % on the fall at ss_cold and sf_cold_lo. The down-shifter's rise differs by 11 % at typ and 21 % at fast. signoff/pending lists each as a miss of the target that one Liberty table serve setup and hold.
+
+Where extraction moves the figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Against the toggle gate of the same cells' schematics, extraction slows the down-shifter's rise by 27 to 45 % and its fall by 10 to 21 % over the thirteen corners, and raises its energy per cycle by 18 to 21 %, most of it from A. The up-shifter moves by less than 10 % in every figure but its fall at sf_cold_lo, which becomes 11 % faster.
+
+The down-shifter's rise is set by X, which the minimum thick-oxide PMOS MP2 pulls up to VDD with a gate drive of VDD less a thick-oxide threshold. The layout puts 2.8 fF of wiring on X and 3.6 fF on OUTB. At typ the toggling rise of 0.607 ns on the extracted netlist falls to 0.375 ns when only the wiring capacitance of X is taken out, to 0.478 ns when only that of OUTB is taken out, and to 0.343 ns when all wiring capacitance is taken out, while the drain and source areas of the devices move it by less than 1 %. The wiring on A adds most of the energy from A, 101.1 fJ per cycle against 80.0 fJ without it. These runs used the toggle bench on copies of the extracted netlist with those capacitors deleted, and they are not kept.
+
+Without any wiring capacitance both cells switch faster than in their schematic gates, the down-shifter in 0.343 ns against 0.454 ns and the up-shifter in 0.784 ns against 0.958 ns at typ. The gate decks and the benches differ in more than the netlist, and the runs above did not separate the causes. In the up-shifter the wiring adds about as much as that difference takes away, so its extracted figures land within 10 % of its gates.

@@ -31,16 +31,21 @@ proc glean::rate::header {corner} {
         return [join [list "* $name" \
             ".lib $models/cornerMOSlv.lib mos_$process" ".lib $models/cornerMOShv.lib mos_$process" \
             ".lib $models/cornerRES.lib res_typ" ".lib $models/cornerCAP.lib cap_typ" \
-            ".lib $models/cornerDIO.lib dio_$process" \
+            ".lib $models/cornerDIO.lib dio_[expr {$process in {ss ff} ? $process : "tt"}]" \
             ".temp $temp" ".param vdd=$vdd" ".param vddh=$vddh" ""] \n]
     }
 }
 
 proc glean::rate::passes {record netlist devices run folder rate} {
+    set stated $glean::bench::period_ns
     set glean::bench::period_ns [expr {1000.0 / $rate}]
-    set text [glean::bench::swing_deck $record [dict get $netlist ports] $run \
-        [list [dict get $run header] [dict get $run netlist]] [glean::bench::esd_lines $devices]]
-    set measured [glean::bench::run_deck $folder [format rate_%.0f $rate] $text]
+    set failed [catch {
+        set text [glean::bench::swing_deck $record $netlist $run \
+            [list [dict get $run header] [dict get $run netlist]] [glean::bench::esd_lines $devices]]
+        set measured [glean::bench::run_deck $folder [format rate_%.0f $rate] $text]
+    } message options]
+    set glean::bench::period_ns $stated
+    if {$failed} { return -options $options $message }
     set figures [glean::bench::swing_figures $record $run $measured]
     return [expr {[dict get $figures vol_fraction] <= 0.1 && [dict get $figures voh_drop_fraction] <= 0.1}]
 }
@@ -88,12 +93,13 @@ proc glean::rate::table {results} {
     return [join $lines \n]\n
 }
 
-proc glean::rate::main {} {
+# each cell of the comparison at each corner of the study
+proc glean::rate::runs {} {
     variable root
     variable corners
     variable cells
     set table [glean::sizing::read_corners [file join $root signoff glean.limits.toml]]
-    set results {}
+    set runs {}
     foreach name $cells {
         foreach corner_name $corners {
             set corner ""
@@ -101,10 +107,19 @@ proc glean::rate::main {} {
                 if {[dict get $candidate name] eq $corner_name} { set corner $candidate }
             }
             if {$corner eq ""} { error "no corner $corner_name" }
-            set result [search $name $corner]
-            puts "$name $corner_name: $result"
-            lappend results [list $name $corner_name] $result
+            lappend runs $name $corner
         }
+    }
+    return $runs
+}
+
+proc glean::rate::main {} {
+    variable root
+    set results {}
+    foreach {name corner} [runs] {
+        set result [search $name $corner]
+        puts "$name [dict get $corner name]: $result"
+        lappend results [list $name [dict get $corner name]] $result
     }
     glean::bench::spill [file join $root sizing results highest_rate.rst] [table $results]
 }

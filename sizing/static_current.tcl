@@ -64,19 +64,9 @@ proc glean::rate::static_table {results} {
 
 proc glean::rate::static_main {} {
     variable root
-    variable corners
-    variable cells
-    set table [glean::sizing::read_corners [file join $root signoff glean.limits.toml]]
     set results {}
-    foreach name $cells {
-        foreach corner_name $corners {
-            set corner ""
-            foreach candidate $table {
-                if {[dict get $candidate name] eq $corner_name} { set corner $candidate }
-            }
-            if {$corner eq ""} { error "no corner $corner_name" }
-            lappend results [list $name $corner_name] [static_current $name $corner]
-        }
+    foreach {name corner} [runs] {
+        lappend results [list $name [dict get $corner name]] [static_current $name $corner]
     }
     glean::bench::spill [file join $root sizing results static_current.rst] [static_table $results]
 }
