@@ -71,6 +71,26 @@ Register bank
 Whole run
 ---------
 
-A run of ``.ci/run`` on a clean clone of commit 79502db, pinned to two cores by ``taskset -c 0,1`` with CI set, an empty HOME folder and the system packages already installed, ran ``make test`` in 1,044 s, under 18 minutes. It holds the own tests, the register bank, the arrangement DRC, the characterisation above and the sign-off run. The run before the bank, on commit 44684b7, took 1,005 s.
+A run of ``.ci/run`` on a clean clone of commit a8c18d9, pinned to two cores by ``taskset -c 0,1`` with CI set, an empty HOME folder and the system packages already installed, ran ``make test`` in 1,789 s, just under 30 minutes. The steps below are read from the times at which each step wrote its last file, so each holds whatever ran with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+   * - layouts and extraction of the two cells and the two kit cells
+     - 12 s
+   * - register bank, ``make block``
+     - 103 s
+   * - own tests, 452 of them
+     - 433 s
+   * - kit DRC of every arrangement
+     - 60 s
+   * - characterisation
+     - 518 s
+   * - sign-off run, whose spec check took 546 s
+     - 666 s
+
+The run before the benches, on commit 79502db, took 1,044 s. The characterisation took 518 s in this run against the 380 s of the run on commit 3eec432 above, with the same two cells and views.
 
 Most of the remaining budget belongs to parts that are not built yet: the other eight cells and the mismatch study. Each part measures its own step on two cores when it lands.
