@@ -50,7 +50,7 @@ proc glean::bench::spill {path text} {
 }
 
 proc glean::bench::ns {value} {
-    return [format %.6gn $value]
+    return [glean::char::ns $value]
 }
 
 proc glean::bench::volts {value} {

@@ -15,13 +15,16 @@ namespace eval glean::rate {
     variable stated_mhz 200
 }
 
-# the kit cells as rows of the cell table, with no latch to start in a wrong state
+# a kit cell takes the pins of the library cells that the table compares with it, and has no
+# latch to start in a wrong state
 proc glean::rate::record {name} {
-    switch -- $name {
-        sg13g2_LevelUp { return {name sg13g2_LevelUp pins {A {input VDD} Y {output VDDH}} stored 0 held_high {} held_low {}} }
-        sg13g2_LevelDown { return {name sg13g2_LevelDown pins {A {input VDDH} Y {output VDD}} stored 0 held_high {} held_low {}} }
-        default { return [glean::library::find $name] }
+    if {[string match glean_* $name]} { return [glean::library::find $name] }
+    foreach cell [glean::library::cells] {
+        if {[dict get $cell kit] eq $name} {
+            return [dict create name $name pins [dict get $cell pins] stored 0 held_high {} held_low {}]
+        }
     }
+    error "no cell of the table is compared with $name"
 }
 
 # the model sections that `signoff` takes for a corner
