@@ -472,7 +472,7 @@ P1, P2 and N5 were raised by the probe and the review of the revised plan, befor
 Findings on the extracted benches
 ---------------------------------
 
-S1 and T3 were raised by the reviews of the revised plan. X1 and X2 were seen while the comparison with the kit's cells was planned. E1 to E13 were raised against the plan of the extracted benches by a review with short ngspice runs on the extracted netlists, before the benches were written.
+S1 and T3 were raised by the reviews of the revised plan. X1 and X2 were seen while the comparison with the kit's cells was planned. E1 to E13 were raised against the plan of the extracted benches by a review with short ngspice runs on the extracted netlists, before the benches were written. E14 came out of a later run of the extracted up-shifter.
 
 .. list-table::
    :header-rows: 1
@@ -568,3 +568,8 @@ S1 and T3 were raised by the reviews of the revised plan. X1 and X2 were seen wh
      - minor
      - The search stops at 2.5 GHz and reports a cell that passes there as passing at least that rate.
      - benchcheck-2.1 to benchcheck-2.3 of tests/benchcheck.test.
+   * - E14
+     - After a low rest at ss, 1.08 V, 3.6 V and 125 C, a 2.5 ns high pulse from an x1 driver leaves the up-shifter's Y low.
+     - serious
+     - The study and the specification state it.
+     - The listed miss char:min_pulse_width:glean_lsup_ss_x1/slow.

@@ -31,7 +31,7 @@ The Liberty views are typ, slow, fast, ss_cold and sf_cold_lo. Both cold views e
 Operating point
 ---------------
 
-The stated toggle rate is 200 MHz in both directions, into a load of 10 fF on Y. Swing, start-up and the mismatch yield are judged at that rate. Input edges are 0.1 ns from 20 % to 80 % unless a bench sets them.
+The stated toggle rate is 200 MHz in both directions, into a load of 10 fF on Y. At slow, a high pulse on A of glean_lsup_ss_x1 that follows a low rest needs more than the 2.5 ns half period (Characterisation, Misses), and with ss devices at VDD 1.08 V, VDDH 3.6 V and 125 C the first such 2.5 ns pulse from an x1 driver does not switch Y. Swing, start-up and the mismatch yield are judged at the stated rate. Input edges are 0.1 ns from 20 % to 80 % unless a bench sets them.
 
 Pins
 ----

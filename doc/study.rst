@@ -125,7 +125,7 @@ Every judged gate of glean_lsdn_ss_x1 passes at every corner. The figures below 
      - 100 to 167 fJ and 65 to 110 fJ
      - no output edge
 
-The input limits written for Liberty are max_transition 1.2 ns and min_pulse_width 2.5 ns, found together with both edges of the pulse at max_transition and CTRL from 0 V. The cases 10 % past each limit also switch at every corner, so the limits are not at the edge of failure, and the edge itself was not searched. The pulse fits the 2.5 ns high phase of the stated rate.
+The input limits of the schematic gates were max_transition 1.2 ns and min_pulse_width 2.5 ns, found together with both edges of the pulse at max_transition and CTRL from 0 V. The cases 10 % past each limit also switch at every corner, so the limits are not at the edge of failure, and the edge itself was not searched. The pulse fits the 2.5 ns high phase of the stated rate. The shipped views carry the limits given in Characterisation, Results.
 
 The peak above VDD comes from the output inverters. X dips 35 to 58 mV below VSS when A falls, through the coupling of A's 3.3 V edge into N1 and X, and XB and Y overshoot their rails through the gate-drain capacitance of the next stage. Every CMOS stage does this. A chain of the kit's sg13g2_inv_1 with 0.1 ns edges at tt goes 42 to 82 mV above VDD and 28 to 66 mV below VSS, in a run of ``ngspice -b sizing/reference/kit_inverter_chain.sp`` with the kit's .spiceinit beside it. The peak stays far below the 1.65 V limit, and at rest every thin device sees exactly its rail. The as-published form holds 1.17 to 1.68 V across its thin latch, because OUTB rests below VSS.
 
@@ -177,7 +177,7 @@ Every judged gate of glean_lsup_ss_x1 passes at every corner in its library form
      - 509 to 1208 fJ and 27 to 76 fJ
      - not comparable
 
-The input limits written for Liberty are max_transition 1.0 ns and min_pulse_width 2.5 ns. The cases 10 % past them fail to switch at slow, ss_cold and sf_hot_lo, so these limits sit close to the edge of failure at the hot and slow corners.
+The input limits of the schematic gates were max_transition 1.0 ns and min_pulse_width 2.5 ns. The cases 10 % past them fail to switch at slow, ss_cold and sf_hot_lo, so these limits sit close to the edge of failure at the hot and slow corners. The shipped views carry the limits given in Characterisation, Results. For the high pulse at slow that limit is 2.823 ns at a 0.1 ns edge, above the 2.5 ns half period of the stated rate, which is a listed miss.
 
 MCO holds OUTB against the coupling of X's fall, but it also slows OUTB's fall and so the turn-on of MP1. The sizing traded MC, MCO, MN2 and MP1 against each other. A large MC left CTRL uncharged at the cold corners, and a small MCO let OUTB forward bias MN2's drain. In the final sizing, when A falls at ss_cold and sf_cold_lo without the D5 devices, OUTB dips to about -0.22 V and strengthens MP2, MP1 drains CTRL to about 0.73 V, and X stalls near 2.1 V between MP2 and the weakened pull-down through MN5 and MN1. The first sizing, with MP2 at 0.3/2 um, passed this case, but with that MP2 the second sizing missed at the slow corner with 7.2 ns, so the final sizing keeps MP2 at 0.3/1 um and lists the miss. At those two corners the cell therefore switches through MN6, which makes it a differential shifter there.
 
